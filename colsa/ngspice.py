@@ -1,0 +1,95 @@
+"""One ngspice session held open through libngspice."""
+
+import ctypes
+import ctypes.util
+import math
+import re
+
+import numpy
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+class _Complex(ctypes.Structure):
+    _fields_ = [("real", ctypes.c_double), ("imag", ctypes.c_double)]
+
+
+class _VectorInfo(ctypes.Structure):
+    _fields_ = [("name", ctypes.c_char_p), ("type", ctypes.c_int), ("flags", ctypes.c_short),
+                ("real", ctypes.POINTER(ctypes.c_double)), ("complex", ctypes.POINTER(_Complex)),
+                ("length", ctypes.c_int)]
+
+
+_SEND_CHAR = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
+_SEND_STAT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
+_EXIT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
+
+# Lines that make a result worthless. ngspice reports most failures only as text.
+_ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|"
+                    r"unable to open|unknown subckt|could not find|singular matrix|gmin stepping failed|"
+                    r"source stepping failed|too (few|many) parameters|undefined parameter|"
+                    r"no such device|no such parameter|transient op finished", re.I)
+
+
+class Session:
+    """Loads a deck once and runs commands on it. Every command's output is checked for errors."""
+
+    def __init__(self, library=None):
+        path = library or ctypes.util.find_library("ngspice") or "libngspice.so"
+        self._lib = ctypes.CDLL(path)
+        self._lib.ngSpice_Command.argtypes = [ctypes.c_char_p]
+        self._lib.ngGet_Vec_Info.argtypes = [ctypes.c_char_p]
+        self._lib.ngGet_Vec_Info.restype = ctypes.POINTER(_VectorInfo)
+        self._lib.ngSpice_Circ.argtypes = [ctypes.POINTER(ctypes.c_char_p)]
+        self.output = []
+        self.exited = False
+
+        # Keep the callbacks referenced, or ctypes frees them under ngspice.
+        self._callbacks = (_SEND_CHAR(self._print), _SEND_STAT(lambda *_: 0), _EXIT(self._exit))
+        self._lib.ngSpice_Init(self._callbacks[0], self._callbacks[1], self._callbacks[2], None, None, None, None)
+
+    def _print(self, text, _ident, _user):
+        line = text.decode(errors="replace")
+        self.output.append(re.sub(r"^std(out|err) ", "", line))
+        return 0
+
+    def _exit(self, status, _immediate, _quit, _ident, _user):
+        self.exited = True
+        return status
+
+    def load(self, deck):
+        lines = [line.encode() for line in deck.split("\n")] + [b".end"]
+        array = (ctypes.c_char_p * (len(lines) + 1))(*lines, None)
+        self._run(lambda: self._lib.ngSpice_Circ(array), "loading the deck")
+
+    def command(self, text):
+        return self._run(lambda: self._lib.ngSpice_Command(text.encode()), text)
+
+    def _run(self, call, what):
+        start = len(self.output)
+        status = call()
+        said = self.output[start:]
+        errors = [line for line in said if _ERROR.search(line)]
+        if status or errors or self.exited:
+            raise SimulationError(f"ngspice failed at '{what}': " + ("; ".join(errors[:3]) or f"status {status}"))
+        return said
+
+    def vector(self, name):
+        info = self._lib.ngGet_Vec_Info(name.encode())
+        if not info or not info.contents.real or info.contents.length < 1:
+            raise SimulationError(f"ngspice has no real vector {name}")
+        values = numpy.ctypeslib.as_array(info.contents.real, shape=(info.contents.length,)).copy()
+        if not numpy.all(numpy.isfinite(values)):
+            raise SimulationError(f"vector {name} holds values that are not finite")
+        return values
+
+    def value(self, name):
+        values = self.vector(name)
+        if len(values) != 1:
+            raise SimulationError(f"vector {name} has {len(values)} values, not one")
+        result = float(values[0])
+        if not math.isfinite(result):
+            raise SimulationError(f"vector {name} is not finite")
+        return result

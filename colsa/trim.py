@@ -1,0 +1,253 @@
+"""Wafer-sort trim of the COLSA input pairs, on the transistor netlist through one ngspice session."""
+
+import argparse
+import dataclasses
+import os
+import pathlib
+import sys
+import time
+
+import numpy
+
+from . import measure
+from .ngspice import Session, SimulationError
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+
+# TRIM CONDITIONS
+TRIM_VDD = 3.3
+TRIM_TEMP = 25.0
+P_POINT = 0.2             # V above VSS, P pair alone
+N_POINT = 0.2             # V below VDD, N pair alone
+MID_LIMIT = 0.5e-3        # mid-supply check, V
+LSB = 0.11e-3             # input-referred DAC step, V
+BITS = 6
+CENTRE = 1 << (BITS - 1)
+TOP = (1 << BITS) - 1
+
+# Sign of d(offset)/d(code) for each DAC, fixed by the core's steering: a set bit
+# steers its segment to the side that raises the offset of its pair.
+POLARITY = {"p": +1, "n": +1}
+
+# CHARACTERISATION GRID
+SWEEP_STEP = 0.05
+SUPPLIES = (2.7, 3.3, 3.6)
+TEMPERATURES = (-40.0, 25.0, 125.0)
+STEP_MARGIN = 0.2         # V kept from each rail in the handover step
+
+
+@dataclasses.dataclass
+class Search:
+    code: int
+    residual: float
+    converged: bool
+    trials: dict
+
+
+def search(measure_at, polarity, lsb=LSB, bits=BITS):
+    """Successive approximation from the MSB, then the better of the two neighbouring codes.
+
+    measure_at(code) returns the offset in volts. The search converges when the residual at
+    the chosen code is within one LSB and the code is not pinned at either end.
+    """
+    if polarity not in (-1, 1):
+        raise ValueError(f"polarity must be +1 or -1, not {polarity!r}")
+    trials = {}
+
+    def at(code):
+        if code not in trials:
+            trials[code] = float(measure_at(code))
+        return trials[code]
+
+    code = 0
+    for bit in reversed(range(bits)):
+        trial = code | (1 << bit)
+        if polarity * at(trial) < 0:
+            code = trial
+
+    top = (1 << bits) - 1
+    candidates = [code] + [code + 1] * (code < top)
+    chosen = min(candidates, key=lambda candidate: abs(at(candidate)))
+    converged = abs(trials[chosen]) <= lsb and 0 < chosen < top
+    return Search(chosen, trials[chosen], converged, trials)
+
+
+class Macro:
+    """The macro on its tester: supply, reference, common mode and code pins, read by op."""
+
+    def __init__(self, header, netlist, session=None):
+        self.session = session or Session()
+        self.session.load(deck(header, netlist))
+        self.vdd = None
+        self.codes = None
+        self.set_temperature(TRIM_TEMP)
+        self.set_supply(TRIM_VDD)
+        self.set_codes(CENTRE, CENTRE)
+
+    def set_supply(self, vdd):
+        for source, volts in (("vsupply", vdd), ("vreference", vdd / 2), ("vmid", vdd / 2)):
+            self.session.command(f"alter {source} dc={volts:.6g}")
+        self.vdd = vdd
+        if self.codes:
+            self.set_codes(*self.codes)
+
+    def set_temperature(self, celsius):
+        self.session.command(f"option temp={celsius:.6g}")
+
+    def set_codes(self, tp, tn):
+        for name, code in (("tp", tp), ("tn", tn)):
+            if not 0 <= code <= TOP:
+                raise ValueError(f"code {name} = {code} is outside 0 to {TOP}")
+            for bit in range(BITS):
+                level = self.vdd if code >> bit & 1 else 0.0
+                self.session.command(f"alter v{name}{bit} dc={level:.6g}")
+        self.codes = (tp, tn)
+
+    def offset_at(self, common_mode):
+        self.session.command(f"alter vcm dc={common_mode:.6g}")
+        self.session.command("op")
+        return float(measure.offset([self.session.value("v(out)")], [self.session.value("v(ref)")])[0])
+
+    def sweep(self):
+        """Offset over the common mode from 0 to VDD in SWEEP_STEP steps."""
+        points = int(round(self.vdd / SWEEP_STEP))
+        self.session.command(f"dc vcm 0 {points * SWEEP_STEP:.6g} {SWEEP_STEP:.6g}")
+        common_mode = self.session.vector("v(cm)")
+        if len(common_mode) != points + 1:
+            raise SimulationError(f"the sweep gave {len(common_mode)} points, not {points + 1}")
+        return common_mode, measure.offset(self.session.vector("v(out)"), self.session.vector("v(ref)"))
+
+
+def deck(header, netlist):
+    code_pins = "\n".join(f"v{name}{bit} {name}{bit}s 0 0\nr{name}{bit} {name}{bit}s {name}{bit} 1k"
+                          for name in ("tp", "tn") for bit in range(BITS))
+    pins = " ".join(f"{name}{bit}" for name in ("tp", "tn") for bit in reversed(range(BITS)))
+    return f"""* COLSA trim bench
+.include "{header}"
+.include "{netlist}"
+.include "{ROOT / 'netlist/colsa_opamp.sp'}"
+.include "{ROOT / 'netlist/colsa.sp'}"
+vsupply vdd 0 {TRIM_VDD}
+vreference refs 0 {TRIM_VDD / 2}
+rreference refs ref 10
+vcm cm 0 {P_POINT}
+rinp cm inp 1
+rinn cm inn 1
+vmid mid 0 {TRIM_VDD / 2}
+rload out mid 10k
+cload out mid 20p
+{code_pins}
+xdut inp inn ref out {pins} vdd 0 colsa"""
+
+
+def trim(macro):
+    """The wafer-sort sequence at 25 C and 3.3 V. Returns the codes and the convergence."""
+    macro.set_temperature(TRIM_TEMP)
+    macro.set_supply(TRIM_VDD)
+    macro.set_codes(CENTRE, CENTRE)
+
+    def p_offset(code):
+        macro.set_codes(code, CENTRE)
+        return macro.offset_at(P_POINT)
+
+    p = search(p_offset, POLARITY["p"])
+
+    def n_offset(code):
+        macro.set_codes(p.code, code)
+        return macro.offset_at(TRIM_VDD - N_POINT)
+
+    n = search(n_offset, POLARITY["n"])
+    macro.set_codes(p.code, n.code)
+    middle = macro.offset_at(TRIM_VDD / 2)
+    return p, n, middle, bool(p.converged and n.converged and abs(middle) <= MID_LIMIT)
+
+
+def characterise(macro, tp, tn):
+    """Figures of the trimmed part over common mode, supply and temperature, in mV."""
+    figures, curves = {}, {}
+    macro.set_codes(tp, tn)
+    held, steps = [], []
+    for celsius in TEMPERATURES:
+        macro.set_temperature(celsius)
+        for vdd in SUPPLIES:
+            macro.set_supply(vdd)
+            common_mode, offset = macro.sweep()
+            curves[(celsius, vdd)] = (common_mode, offset)
+            held.append(measure.max_abs(offset))
+            if celsius == TRIM_TEMP:
+                steps.append(measure.step(common_mode, offset, STEP_MARGIN, vdd - STEP_MARGIN))
+    figures["offset_trim_mv"] = 1e3 * measure.max_abs(curves[(TRIM_TEMP, TRIM_VDD)][1])
+    figures["offset_held_mv"] = 1e3 * measure.worst(held)
+    figures["step_mv"] = 1e3 * measure.worst(steps)
+
+    macro.set_temperature(TRIM_TEMP)
+    macro.set_supply(TRIM_VDD)
+    macro.set_codes(CENTRE, CENTRE)
+    common_mode, raw = macro.sweep()
+    curves["untrimmed"] = (common_mode, raw)
+    figures["offset_raw_mv"] = 1e3 * measure.max_abs(raw)
+    return figures, curves
+
+
+def standalone_header(folder, process, seed):
+    """Models for a run outside the sign-off tool: the kit's section for the process, with mismatch for a seed."""
+    section = process + ("_mm" if seed else "")
+    path = pathlib.Path(folder) / "header.spice"
+    path.write_text(f".lib \"{os.environ['PDK_ROOT']}/sky130A/libs.tech/combined/sky130.lib.spice\" {section}\n"
+                    f".option seed={seed or 1}\n.temp {TRIM_TEMP}\n")
+    return path
+
+
+def standalone_netlist(folder):
+    path = pathlib.Path(folder) / "cells.spice"
+    path.write_text("".join((ROOT / "netlist" / f"{cell}.sp").read_text() + "\n"
+                            for cell in ("colsa_bias", "colsa_core", "colsa_output", "colsa_network")))
+    return path
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description="Trim the COLSA input pairs and print the offset figures.")
+    parser.add_argument("--bench", action="store_true", help="run as the sign-off command bench ($SIGNOFF_HEADER, $SIGNOFF_NETLIST)")
+    parser.add_argument("--process", default="tt", help="kit section for a run outside the sign-off tool")
+    parser.add_argument("--seed", type=int, default=0, help="mismatch sample for a run outside the sign-off tool (0: none)")
+    parser.add_argument("--folder", default="build/trim", help="work folder for a run outside the sign-off tool")
+    parser.add_argument("--curve", action="store_true", help="print the trimmed offset curve at 25 C and 3.3 V")
+    options = parser.parse_args(arguments)
+
+    if options.bench:
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        os.chdir(os.environ["SIGNOFF_DIR"])
+    else:
+        folder = pathlib.Path(options.folder)
+        folder.mkdir(parents=True, exist_ok=True)
+        header, netlist = standalone_header(folder, options.process, options.seed), standalone_netlist(folder)
+
+    start = time.process_time()
+    try:
+        macro = Macro(header, netlist)
+        p, n, middle, converged = trim(macro)
+        figures, curves = characterise(macro, p.code, n.code)
+    except (SimulationError, measure.MeasurementError) as error:
+        print(f"trim failed: {error}", file=sys.stderr)
+        return 1
+
+    print(f"tp_code = {p.code}")
+    print(f"tn_code = {n.code}")
+    print(f"p_residual_mv = {1e3 * p.residual:.4f}")
+    print(f"n_residual_mv = {1e3 * n.residual:.4f}")
+    print(f"mid_offset_mv = {1e3 * middle:.4f}")
+    print(f"converged = {int(converged)}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+    print(f"sample_cpu_s = {time.process_time() - start:.1f}")
+    if options.curve:
+        common_mode, offset = curves[(TRIM_TEMP, TRIM_VDD)]
+        raw = curves["untrimmed"][1]
+        print("vcm_v  trimmed_mv  untrimmed_mv")
+        for volts, trimmed, untrimmed in zip(common_mode, offset, raw):
+            print(f"{volts:5.2f}  {1e3 * trimmed:9.4f}  {1e3 * untrimmed:9.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

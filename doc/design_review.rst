@@ -1,0 +1,98 @@
+Design review
+=============
+
+The plan was read by reviewers who had only the requirements and the plan. They worked
+concrete cases by hand from the kit's model cards and reported each fault with its failing
+case. The plan was fixed before any circuit was drawn. A second reading of the plan and the
+specification later added the last two rows. The table keeps the result. Rows, benches and
+figures are the ones named in ``signoff/colsa.toml`` and the specification's limits.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Both pairs were given one slope factor. With the kit's real slope factors the P region
+       at ss_cold loses bandwidth, the N region at ff_hot loses phase margin, and the N-DAC
+       spans too little.
+     - high
+     - Each pair is sized from its own simulated gm/Id. The handover mirror sets the N tail so
+       that both pairs give the same gm, and each DAC fraction comes from its own pair.
+     - ``loop`` bench at low, handover and high common mode, every corner (bandwidth,
+       phase_margin); trim_converged
+   * - 2
+     - Output devices sized at ss_cold only. At ff_hot with OUT 0.1 V from a rail, the load
+       and the network draw up to 200 uA and the device drops 107 to 154 mV.
+     - high
+     - On-resistance of 0.45 kOhm or less at ff, 125 C, 3.6 V with 200 uA, checked at ss_cold
+       and at fast, hot and 2.7 V. The output pole and Rz are rechecked with the larger gates.
+     - ``swing`` bench at every corner (swing_low, swing_high); crossings run
+   * - 3
+     - DAC units at the pair's current density are 0.5 um2 half devices with 29 % mismatch.
+       The mid-scale step is negative in a third of DACs, the handover step fails in a
+       quarter of runs, and the convergence test could never fail.
+     - high
+     - One common-mode-gated DAC tail device per pair takes the fraction, and a binary mirror
+       sized for 2 % unit mismatch splits it into six segments. Convergence needs the measured
+       residual at the chosen code within one LSB and a code away from both ends.
+     - ``trim`` bench over 36 samples (trim_converged, handover_step); the search's tests
+       against a weak, a reversed and a heavy MSB segment (``tests/test_search.py``)
+   * - 4
+     - With the N pair's body at VSS its slope factor changes from the trim point to the
+       handover, so the N correction is 9 to 11 % off where it matters.
+     - medium
+     - The N pair and its DAC tail device sit in an isolated p-well tied to SN, the P pair and
+       its DAC tail device in an n-well tied to SP.
+     - handover_step; model_agreement (not built yet)
+   * - 5
+     - The kit models all MOS mismatch as threshold shifts, which do not scale with temperature,
+       while the weak-inversion correction is PTAT. The trimmed offset drifts by about 0.35 of
+       the untrimmed offset at 125 C.
+     - medium
+     - Untrimmed sigma of 0.6 mV or less for each pair, from large pairs and folding sources
+       whose share is 0.35 mV or less.
+     - ``trim`` bench grid (offset_held, offset_held_stretch)
+   * - 6
+     - Flicker noise of a small N pair reaches 22 to 26 nV/rtHz at 10 kHz, so the total reaches
+       32 to 36 nV/rtHz at ff_hot with the common mode high.
+     - medium
+     - N pair of about 1,100 um2 a device, noise budgeted for each pair region.
+     - ``noise`` bench at low and high common mode (noise, a stretch row)
+   * - 7
+     - Resetting ngspice at every code change re-expands the deck, so a trim sample takes about
+       2 minutes and CI about 72 core-minutes.
+     - medium
+     - One libngspice session a sample, codes set by ``alter`` on the code-pin sources, no reset.
+       The time of one sample is recorded with the trim bench.
+     - CI wall time; ``sample_cpu_s`` printed by the ``trim`` bench
+   * - 8
+     - With a 1 ms supply ramp and REF at VDD/2, OUT settles to 1 % of its final value only
+       90 us after VDD crosses 90 %, whatever the circuit does.
+     - medium
+     - OUT is measured against its instantaneous ideal, V(REF) + 20 (V(INP) - V(INN)).
+     - ``startup`` bench at every corner (startup)
+   * - 9
+     - The N-DAC mirror has a diode input. At ss_cold, 2.7 V and Vcm = VDD the DAC tail
+       device's drain would have to sit below its source, so the correction stops. At 3.3 V the
+       N trim point leaves about 20 mV across it and the code found there overcorrects at
+       mid-supply.
+     - high
+     - Each DAC mirror has a low-voltage input that holds its DAC tail device's drain about
+       0.25 V from the rail and drives the mirror gates through a level shift. The P-DAC gets
+       the same input at the bottom rail.
+     - ``trim`` bench (offset_trimmed, offset_held, handover_step); core block bench of the
+       correction at its trim point, at mid-supply and at the rail
+   * - 10
+     - Bandwidth and phase margin are required with the extracted core, but the loop bench
+       runs on schematics. A wiring capacitance of 1 pF at VIN costs about 1 degree at ff_hot,
+       where the budget leaves little.
+     - medium
+     - Once the core is drawn, its extracted netlist replaces the schematic in every bench of
+       the macro, so the ``loop`` bench runs on it at every corner and all three common modes.
+     - ``loop`` bench (bandwidth, phase_margin); open until the core is drawn, listed in
+       ``signoff/pending``

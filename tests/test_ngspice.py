@@ -1,0 +1,97 @@
+import numpy
+import pytest
+
+from colsa import measure, trim
+from colsa.ngspice import Session, SimulationError
+
+DIVIDER = """* divider
+v1 a 0 1.0
+r1 a b 1k
+r2 b 0 3k"""
+
+
+@pytest.fixture(scope="module")
+def session():
+    session = Session()
+    session.load(DIVIDER)
+    return session
+
+
+def test_operating_point_of_a_known_divider(session):
+    session.command("alter v1 dc=2.0")
+    session.command("op")
+    assert session.value("v(b)") == pytest.approx(1.5, rel=1e-9)
+
+
+def test_sweep_gives_every_point(session):
+    session.command("dc v1 0 1 0.25")
+    assert session.vector("v(b)") == pytest.approx([0, 0.1875, 0.375, 0.5625, 0.75])
+
+
+def test_missing_vector_fails(session):
+    session.command("op")
+    with pytest.raises(SimulationError):
+        session.vector("v(nowhere)")
+
+
+def test_unknown_command_fails(session):
+    with pytest.raises(SimulationError):
+        session.command("alter vnothing dc=1")
+
+
+class CannedSession:
+    """Answers the tester's commands with fixed vectors, as ngspice would after a sweep or op."""
+
+    def __init__(self, vectors):
+        self.vectors, self.commands = vectors, []
+
+    def load(self, deck):
+        self.deck = deck
+
+    def command(self, text):
+        self.commands.append(text)
+
+    def vector(self, name):
+        if name not in self.vectors:
+            raise SimulationError(f"ngspice has no real vector {name}")
+        return numpy.asarray(self.vectors[name])
+
+    def value(self, name):
+        return float(self.vector(name)[0])
+
+
+def test_tester_reads_offset_at_a_point():
+    macro = trim.Macro("header", "netlist", CannedSession({"v(out)": [1.65 + 20 * 0.4e-3], "v(ref)": [1.65]}))
+    assert macro.offset_at(0.2) == pytest.approx(0.4e-3)
+    assert "alter vcm dc=0.2" in macro.session.commands
+
+
+def test_tester_sets_code_bits_at_the_supply():
+    macro = trim.Macro("header", "netlist", CannedSession({}))
+    macro.set_codes(37, 5)
+    assert "alter vtp5 dc=3.3" in macro.session.commands[-12:]
+    assert "alter vtp0 dc=3.3" in macro.session.commands[-12:]
+    assert "alter vtp1 dc=0" in macro.session.commands[-12:]
+    assert "alter vtn2 dc=3.3" in macro.session.commands[-12:]
+    assert "alter vtn5 dc=0" in macro.session.commands[-12:]
+
+
+def test_tester_refuses_a_short_sweep():
+    common_mode = numpy.arange(0, 3.0, 0.05)
+    session = CannedSession({"v(cm)": common_mode, "v(out)": common_mode * 0 + 1.65, "v(ref)": common_mode * 0 + 1.65})
+    with pytest.raises(SimulationError):
+        trim.Macro("header", "netlist", session).sweep()
+
+
+def test_tester_refuses_a_garbled_sweep():
+    common_mode = numpy.arange(0, 3.301, 0.05)
+    out = common_mode * 0 + 1.65
+    out[10] = numpy.nan
+    session = CannedSession({"v(cm)": common_mode, "v(out)": out, "v(ref)": common_mode * 0 + 1.65})
+    with pytest.raises(measure.MeasurementError):
+        trim.Macro("header", "netlist", session).sweep()
+
+
+def test_code_outside_range_is_refused():
+    with pytest.raises(ValueError):
+        trim.Macro("header", "netlist", CannedSession({})).set_codes(64, 32)
