@@ -26,11 +26,13 @@ _SEND_CHAR = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctype
 _SEND_STAT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
 _EXIT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
 
-# Lines that make a result worthless. ngspice reports most failures only as text.
+# Lines that make a result worthless. ngspice reports most failures only as text. A failed
+# gmin or source stepping is not among them, because ngspice then tries the next method;
+# only the transient fallback or an abort means that no method found the operating point.
 _ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|"
-                    r"unable to open|unknown subckt|could not find|singular matrix|gmin stepping failed|"
-                    r"source stepping failed|too (few|many) parameters|undefined parameter|"
-                    r"no such device|no such parameter|transient op finished", re.I)
+                    r"unable to open|unknown subckt|could not find|singular matrix|"
+                    r"too (few|many) parameters|undefined parameter|no such device|no such parameter|"
+                    r"transient op (started|finished)|dc solution failed|iteration limit reached", re.I)
 
 
 class Session:

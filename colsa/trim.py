@@ -25,9 +25,9 @@ BITS = 6
 CENTRE = 1 << (BITS - 1)
 TOP = (1 << BITS) - 1
 
-# Sign of d(offset)/d(code) for each DAC, fixed by the core's steering: a set bit
-# steers its segment to the side that raises the offset of its pair.
-POLARITY = {"p": +1, "n": +1}
+# Sign of d(offset)/d(code) for each DAC, fixed by the core's steering: raising
+# either code lowers the offset at the pins.
+POLARITY = {"p": -1, "n": -1}
 
 # CHARACTERISATION GRID
 SWEEP_STEP = 0.05
@@ -240,6 +240,9 @@ def main(arguments=None):
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
     print(f"sample_cpu_s = {time.process_time() - start:.1f}")
+    for (celsius, vdd), (common_mode, offset) in ((key, curve) for key, curve in curves.items() if key != "untrimmed"):
+        worst = int(abs(offset).argmax())
+        print(f"held at {celsius:g} C, {vdd:g} V: {1e3 * offset[worst]:+.3f} mV at {common_mode[worst]:.2f} V")
     if options.curve:
         common_mode, offset = curves[(TRIM_TEMP, TRIM_VDD)]
         raw = curves["untrimmed"][1]

@@ -95,3 +95,13 @@ def test_tester_refuses_a_garbled_sweep():
 def test_code_outside_range_is_refused():
     with pytest.raises(ValueError):
         trim.Macro("header", "netlist", CannedSession({})).set_codes(64, 32)
+
+
+def test_an_operating_point_that_no_method_finds_fails(session):
+    # Two sources hold one node at different voltages, so the matrix is singular.
+    session.load("* conflict\nv1 a 0 1.0\nv2 a 0 2.0\nr1 a 0 1k")
+    try:
+        with pytest.raises(SimulationError):
+            session.command("op")
+    finally:
+        session.load(DIVIDER)

@@ -26,21 +26,26 @@ class TwoPairs:
     def offset_at(self, common_mode):
         n_share = 1 / (1 + math.exp(-(common_mode - 1.2) / 0.05))
         tp, tn = self.codes
-        p = self.p_offset + LSB * (tp - 32)
-        n = self.n_offset + LSB * (tn - 32)
+        p = self.p_offset + trim.POLARITY["p"] * LSB * (tp - 32)
+        n = self.n_offset + trim.POLARITY["n"] * LSB * (tn - 32)
         return (1 - n_share) * p + n_share * n + self.slope * common_mode
+
+
+def expected(offset, pair):
+    return 32 - trim.POLARITY[pair] * round(offset / LSB)
 
 
 def test_each_pair_gets_its_own_code():
     p, n, middle, converged = trim.trim(TwoPairs(1.0e-3, -0.5e-3))
-    assert (p.code, n.code) == (23, 37)
+    assert (p.code, n.code) == (expected(1.0e-3, "p"), expected(-0.5e-3, "n"))
+    assert p.code != n.code
     assert abs(middle) <= LSB
     assert converged
 
 
 def test_codes_swapped_between_pairs_would_show():
     p, n, _, _ = trim.trim(TwoPairs(-0.5e-3, 1.0e-3))
-    assert (p.code, n.code) == (37, 23)
+    assert (p.code, n.code) == (expected(-0.5e-3, "p"), expected(1.0e-3, "n"))
 
 
 def test_mid_supply_check_fails_a_part_whose_middle_is_off():

@@ -1,0 +1,35 @@
+.subckt colsa_output GP GN OUT VBP VBN VDD VSS
+
+* OUTPUT DEVICES
+XMPO OUT GP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ 0.27 kOhm at ff, 125 C, 3.6 V with GP at 0.5 V
+XMNO OUT GN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=14 l=0.5 ad=4.06 as=4.06 pd=28.58 ps=28.58  $ 0.2 kOhm at ff, 125 C, 3.6 V with GN 0.5 V below VDD
+
+* FLOATING CLASS-AB PAIR
+XMPF GN VAP GP GP sky130_fd_pr__pfet_g5v0d10v5 w=21.6 l=1 ad=6.264 as=6.264 pd=43.78 ps=43.78  $ density of XMPS2 at 4.5 uA
+XMNF GP VAN GN GN sky130_fd_pr__nfet_g5v0d10v5 w=5.4 l=1 ad=1.566 as=1.566 pd=11.38 ps=11.38  $ density of XMNS2 at 4.5 uA
+
+* PMOS STACK
+XMPS1 AP1 AP1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=3.2 l=0.5 ad=0.928 as=0.928 pd=6.98 ps=6.98  $ 1/10 of XMPO, sets 60 uA idle
+XMPS2 VAP VAP AP1 AP1 sky130_fd_pr__pfet_g5v0d10v5 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ weak inversion for headroom at 2.7 V
+XMNB VAP VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ 5 uA
+
+* NMOS STACK
+XMNS1 AN1 AN1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.45 l=0.5 ad=0.42 as=0.42 pd=3.48 ps=3.48  $ 1/10 of XMNO, sets 60 uA idle
+XMNS2 VAN VAN AN1 AN1 sky130_fd_pr__nfet_g5v0d10v5 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMPB VAN VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ 5 uA
+
+* MILLER COMPENSATION
+XCCP OUT ZP sky130_fd_pr__cap_mim_m3_1 w=27.1 l=27.1  $ 1.5 pF
+XRZP ZP GP VSS sky130_fd_pr__res_high_po w=1.41 l=4  $ 1 kOhm, about 1/gm of the output devices
+XCCN OUT ZN sky130_fd_pr__cap_mim_m3_1 w=27.1 l=27.1  $ 1.5 pF
+XRZN ZN GN VSS sky130_fd_pr__res_high_po w=1.41 l=4  $ 1 kOhm
+
+* WIRE LOAD ESTIMATES
+Cw_gp GP VSS 10f
+Cw_gn GN VSS 10f
+Cw_vap VAP VSS 5f
+Cw_van VAN VSS 5f
+Cw_ap1 AP1 VSS 3f
+Cw_an1 AN1 VSS 3f
+Cw_out OUT VSS 20f
+.ends colsa_output
