@@ -1,0 +1,82 @@
+COLSA function through the handover in transient
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../netlist/colsa_bias.sp
+.include ../netlist/colsa_core.sp
+.include ../netlist/colsa_output.sp
+.include ../netlist/colsa_network.sp
+.include ../netlist/colsa_opamp.sp
+.include ../netlist/colsa.sp
+.param vdd=3.3
+
+* FIXTURE
+.subckt fixture DRIVEP DRIVEN OUT MID CODE VDD
+Rinp DRIVEP inp 1
+Rinn DRIVEN inn 1
+Rref MID ref 10
+Rtp5 CODE tp5 1k
+Rtp4 0 tp4 1k
+Rtp3 0 tp3 1k
+Rtp2 0 tp2 1k
+Rtp1 0 tp1 1k
+Rtp0 0 tp0 1k
+Rtn5 CODE tn5 1k
+Rtn4 0 tn4 1k
+Rtn3 0 tn3 1k
+Rtn2 0 tn2 1k
+Rtn1 0 tn1 1k
+Rtn0 0 tn0 1k
+Xdut inp inn ref OUT tp5 tp4 tp3 tp2 tp1 tp0 tn5 tn4 tn3 tn2 tn1 tn0 VDD 0 colsa
+Rload OUT MID 10k
+Cload OUT MID 20p
+.ends fixture
+
+* SUPPLY AND CODE 32
+Vdd vdd 0 {vdd}
+Vmid mid 0 {vdd/2}
+Vcode code 0 DC {vdd} PWL(0 0 10n {vdd})
+
+* COMMON MODE IN THREE STEPS
+* Low, at the handover and high, 500 us each. The middle level is refined in the control
+* section from VSW, so that the switch carries half the tail (about 0.15 V above VSW).
+Vcm cm 0 DC 0.1 PWL(0 0.1 500u 0.1 505u {(21*1.35-vdd/2)/20} 1000u {(21*1.35-vdd/2)/20} 1005u {vdd-0.1})
+
+* DIFFERENTIAL SINE
+* 5 kHz at 50 mV amplitude, split evenly between INP and INN
+Vsinp p cm SIN(0 25m 5k)
+Vsinn n cm SIN(0 -25m 5k)
+Xf p n out mid code vdd fixture
+
+.option noinit
+
+.control
+save v(vdd) v(mid) v(out) v(xf.inp) v(xf.inn) v(xf.xdut.xop.vsw)
+
+* HANDOVER LEVEL
+op
+let cmlow = 0.1
+let cmhandover = (21*(v(xf.xdut.xop.vsw) + 0.15) - v(mid))/20
+let cmhigh = v(vdd) - 0.1
+print cmhandover
+alter @vcm[pwl] = [ 0 $&cmlow 500u $&cmlow 505u $&cmhandover 1000u $&cmhandover 1005u $&cmhigh ]
+
+tran 1u 1500u 0 1u
+
+* GAIN FROM PEAK TO PEAK
+* Each window is two whole periods, starting 85 us after the common mode has moved.
+let pins = v(xf.inp) - v(xf.inn)
+meas tran inlow pp pins from=90u to=490u
+meas tran outlow pp v(out) from=90u to=490u
+let gain_err_pct = abs(outlow/inlow/20 - 1)*100
+print gain_err_pct
+
+meas tran inhandover pp pins from=590u to=990u
+meas tran outhandover pp v(out) from=590u to=990u
+let gain_err_pct = abs(outhandover/inhandover/20 - 1)*100
+print gain_err_pct
+
+meas tran inhigh pp pins from=1090u to=1490u
+meas tran outhigh pp v(out) from=1090u to=1490u
+let gain_err_pct = abs(outhigh/inhigh/20 - 1)*100
+print gain_err_pct
+.endc
+.end

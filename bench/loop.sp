@@ -1,0 +1,135 @@
+COLSA loop gain and closed-loop bandwidth into 20 pF
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../netlist/colsa_bias.sp
+.include ../netlist/colsa_core.sp
+.include ../netlist/colsa_output.sp
+.include ../netlist/colsa_network.sp
+.include ../netlist/colsa_opamp.sp
+.param vdd=3.3
+
+* FIXTURE
+* The macro is built from its op amp and network so that a probe can break the loop
+* between the op amp output (OUT) and the network (FB).
+.subckt loopcase CM ACIN OUT FB MID CODE VDD
+Einp inps CM ACIN 0 0.5
+Einn inns CM ACIN 0 -0.5
+Rinp inps inp 1
+Rinn inns inn 1
+Rref MID ref 10
+Rtp5 CODE tp5 1k
+Rtp4 0 tp4 1k
+Rtp3 0 tp3 1k
+Rtp2 0 tp2 1k
+Rtp1 0 tp1 1k
+Rtp0 0 tp0 1k
+Rtn5 CODE tn5 1k
+Rtn4 0 tn4 1k
+Rtn3 0 tn3 1k
+Rtn2 0 tn2 1k
+Rtn1 0 tn1 1k
+Rtn0 0 tn0 1k
+Xnet inp inn ref FB vip vin 0 colsa_network
+Xop vip vin OUT tp5 tp4 tp3 tp2 tp1 tp0 tn5 tn4 tn3 tn2 tn1 tn0 VDD 0 colsa_opamp
+.ends loopcase
+
+* SUPPLY AND CODE 32
+Vdd vdd 0 {vdd}
+Vmid mid 0 {vdd/2}
+Vcode code 0 DC {vdd} PWL(0 0 10n {vdd})
+
+* STIMULUS
+Vacin acin 0 DC 0 AC 0
+Vinjv injv 0 DC 0 AC 0
+Vinji inji 0 DC 0 AC 0
+
+* COMMON MODES
+* The handover level is set from the bias after a first operating point.
+Vcmlow cmlow 0 0.1
+Vcmhandover cmhandover 0 {vdd/2}
+Vcmhigh cmhigh 0 {vdd-0.1}
+
+* CASES
+* Each probe is a voltage injection (E), a current sensor (V) and a current injection (G).
+Xcaplow cmlow acin outcaplow fbcaplow mid code vdd loopcase
+Eprobecaplow outcaplow sensecaplow injv 0 1
+Vsensecaplow sensecaplow fbcaplow 0
+Gprobecaplow 0 outcaplow inji 0 1
+Cloadcaplow outcaplow mid 20p
+
+Xcaphandover cmhandover acin outcaphandover fbcaphandover mid code vdd loopcase
+Eprobecaphandover outcaphandover sensecaphandover injv 0 1
+Vsensecaphandover sensecaphandover fbcaphandover 0
+Gprobecaphandover 0 outcaphandover inji 0 1
+Cloadcaphandover outcaphandover mid 20p
+
+Xcaphigh cmhigh acin outcaphigh fbcaphigh mid code vdd loopcase
+Eprobecaphigh outcaphigh sensecaphigh injv 0 1
+Vsensecaphigh sensecaphigh fbcaphigh 0
+Gprobecaphigh 0 outcaphigh inji 0 1
+Cloadcaphigh outcaphigh mid 20p
+
+Xrclow cmlow acin outrclow fbrclow mid code vdd loopcase
+Eproberclow outrclow senserclow injv 0 1
+Vsenserclow senserclow fbrclow 0
+Gproberclow 0 outrclow inji 0 1
+Cloadrclow outrclow mid 20p
+Rloadrclow outrclow mid 10k
+
+Xrchandover cmhandover acin outrchandover fbrchandover mid code vdd loopcase
+Eproberchandover outrchandover senserchandover injv 0 1
+Vsenserchandover senserchandover fbrchandover 0
+Gproberchandover 0 outrchandover inji 0 1
+Cloadrchandover outrchandover mid 20p
+Rloadrchandover outrchandover mid 10k
+
+Xrchigh cmhigh acin outrchigh fbrchigh mid code vdd loopcase
+Eproberchigh outrchigh senserchigh injv 0 1
+Vsenserchigh senserchigh fbrchigh 0
+Gproberchigh 0 outrchigh inji 0 1
+Cloadrchigh outrchigh mid 20p
+Rloadrchigh outrchigh mid 10k
+
+.control
+save v(mid) v(xcaphandover.xop.vsw) v(outcaplow) v(fbcaplow) vsensecaplow#branch v(outcaphandover) v(fbcaphandover) vsensecaphandover#branch v(outcaphigh) v(fbcaphigh) vsensecaphigh#branch v(outrclow) v(fbrclow) vsenserclow#branch v(outrchandover) v(fbrchandover) vsenserchandover#branch v(outrchigh) v(fbrchigh) vsenserchigh#branch
+
+* HANDOVER COMMON MODE
+* The op amp input sits at (20 Vcm + VREF)/21. The switch takes half the tail about 0.15 V
+* above VSW, because its Vsg exceeds the pair's there.
+op
+let cmhandover = (21*(v(xcaphandover.xop.vsw) + 0.15) - v(mid))/20
+print cmhandover
+alter vcmhandover dc = $&cmhandover
+
+* VOLTAGE, CURRENT AND INPUT RUNS
+alter vinjv acmag = 1
+ac dec 20 1 1g
+alter vinjv acmag = 0
+alter vinji acmag = 1
+ac dec 20 1 1g
+alter vinji acmag = 0
+alter vacin acmag = 1
+ac dec 20 1 1g
+
+* LOOP GAIN BY THE DOUBLE INJECTION
+* Tv = -v(out)/v(fb) from the voltage run and Ti = (1 - i)/i from the current run give
+* T = (Tv Ti - 1)/(Tv + Ti + 2), which stays exact when both sides of the break load each other.
+foreach case caplow caphandover caphigh rclow rchandover rchigh
+  let tv = -ac1.v(out$case)/ac1.v(fb$case)
+  let sensed = ac2.i(vsense$case)
+  let ti = (1 - sensed)/sensed
+  let loopgain = (tv*ti - 1)/(tv + ti + 2)
+  let loopdb = db(loopgain)
+  let loopphase = 180/pi*cph(loopgain)
+  meas ac unity_$case when loopdb=0 fall=1
+  meas ac phase_$case find loopphase when loopdb=0 fall=1
+  let pm_deg = 180 + phase_$case
+  print pm_deg
+
+  let closeddb = db(v(out$case))
+  let level = closeddb[0] - 3
+  meas ac f3db_$case when closeddb=$&level fall=1
+  let f3db_khz = f3db_$case/1e3
+  print f3db_khz
+end
+.endc
+.end

@@ -1,0 +1,58 @@
+COLSA input-referred noise of the closed loop
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../netlist/colsa_bias.sp
+.include ../netlist/colsa_core.sp
+.include ../netlist/colsa_output.sp
+.include ../netlist/colsa_network.sp
+.include ../netlist/colsa_opamp.sp
+.include ../netlist/colsa.sp
+.param vdd=3.3
+
+* FIXTURE
+.subckt fixture DRIVEP DRIVEN OUT MID CODE VDD
+Rinp DRIVEP inp 1
+Rinn DRIVEN inn 1
+Rref MID ref 10
+Rtp5 CODE tp5 1k
+Rtp4 0 tp4 1k
+Rtp3 0 tp3 1k
+Rtp2 0 tp2 1k
+Rtp1 0 tp1 1k
+Rtp0 0 tp0 1k
+Rtn5 CODE tn5 1k
+Rtn4 0 tn4 1k
+Rtn3 0 tn3 1k
+Rtn2 0 tn2 1k
+Rtn1 0 tn1 1k
+Rtn0 0 tn0 1k
+Xdut inp inn ref OUT tp5 tp4 tp3 tp2 tp1 tp0 tn5 tn4 tn3 tn2 tn1 tn0 VDD 0 colsa
+Rload OUT MID 10k
+Cload OUT MID 20p
+.ends fixture
+
+* SUPPLY AND CODE 32
+Vdd vdd 0 {vdd}
+Vmid mid 0 {vdd/2}
+Vcode code 0 DC {vdd} PWL(0 0 10n {vdd})
+
+* COMMON MODE LOW AND HIGH
+* The signal source sits in series with INP, so the output noise is referred to INP - INN.
+Vcmlow cmlow 0 0.1
+Vsiglow plow cmlow DC 0 AC 1
+Xlow plow cmlow outlow mid code vdd fixture
+
+Vcmhigh cmhigh 0 {vdd-0.1}
+Vsighigh phigh cmhigh DC 0 AC 1
+Xhigh phigh cmhigh outhigh mid code vdd fixture
+
+.control
+* NOISE AT 10 KHZ
+* KLU must not be selected here because it breaks .noise.
+noise v(outlow) vsiglow lin 1 10k 10k
+let en_nv = inoise_spectrum*1e9
+print en_nv
+noise v(outhigh) vsighigh lin 1 10k 10k
+let en_nv = inoise_spectrum*1e9
+print en_nv
+.endc
+.end

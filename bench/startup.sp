@@ -1,0 +1,86 @@
+COLSA start-up after a supply ramp
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../netlist/colsa_bias.sp
+.include ../netlist/colsa_core.sp
+.include ../netlist/colsa_output.sp
+.include ../netlist/colsa_network.sp
+.include ../netlist/colsa_opamp.sp
+.include ../netlist/colsa.sp
+.param vdd=3.3
+
+* FIXTURE
+.subckt fixture DRIVEP DRIVEN OUT MID CODE VDD
+Rinp DRIVEP inp 1
+Rinn DRIVEN inn 1
+Rref MID ref 10
+Rtp5 CODE tp5 1k
+Rtp4 0 tp4 1k
+Rtp3 0 tp3 1k
+Rtp2 0 tp2 1k
+Rtp1 0 tp1 1k
+Rtp0 0 tp0 1k
+Rtn5 CODE tn5 1k
+Rtn4 0 tn4 1k
+Rtn3 0 tn3 1k
+Rtn2 0 tn2 1k
+Rtn1 0 tn1 1k
+Rtn0 0 tn0 1k
+Xdut inp inn ref OUT tp5 tp4 tp3 tp2 tp1 tp0 tn5 tn4 tn3 tn2 tn1 tn0 VDD 0 colsa
+Rload OUT MID 10k
+Cload OUT MID 20p
+.ends fixture
+
+* RAMPS OF 1 US AND 1 MS
+* REF, the load return and the code pins follow each supply. The inputs are held from
+* their own rail, 20 mV apart at mid common mode.
+Vddfast vddfast 0 PWL(0 0 1u {vdd})
+Vmidfast midfast 0 PWL(0 0 1u {vdd/2})
+Vddslow vddslow 0 PWL(0 0 1m {vdd})
+Vmidslow midslow 0 PWL(0 0 1m {vdd/2})
+
+Vinp p 0 {vdd/2+0.01}
+Vinn n 0 {vdd/2-0.01}
+Xfast p n outfast midfast vddfast vddfast fixture
+Xslow p n outslow midslow vddslow vddslow fixture
+
+.option noinit
+
+.control
+save v(vddfast) v(outfast) v(xfast.ref) v(xfast.inp) v(xfast.inn) v(vddslow) v(outslow) v(xslow.ref) v(xslow.inp) v(xslow.inn)
+tran 0.1u 1.2m 0 1u
+
+* SETTLING WITHIN 1 % OF THE IDEAL OUTPUT
+* The ideal output follows REF while the supply still ramps. A case still outside the band
+* at the end of the run reports the time from 90 % to the end, which fails the limit, and a
+* case already inside it at 90 % reports 0.
+let tstop = time[length(time)-1]
+
+let level = 0.9*v(vddfast)[length(time)-1]
+meas tran supply_fast when v(vddfast)=$&level rise=1
+let ideal = v(xfast.ref) + 20*(v(xfast.inp) - v(xfast.inn))
+let miss = abs(v(outfast) - ideal) - 0.01*abs(ideal)
+meas tran settle_fast when miss=0 cross=last
+let time_us = (settle_fast - supply_fast)*1e6
+if miss[length(time)-1] > 0
+  let time_us = (tstop - supply_fast)*1e6
+end
+if time_us < 0
+  let time_us = 0
+end
+print time_us
+
+let level = 0.9*v(vddslow)[length(time)-1]
+meas tran supply_slow when v(vddslow)=$&level rise=1
+let ideal = v(xslow.ref) + 20*(v(xslow.inp) - v(xslow.inn))
+let miss = abs(v(outslow) - ideal) - 0.01*abs(ideal)
+meas tran settle_slow when miss=0 cross=last
+let time_us = (settle_slow - supply_slow)*1e6
+if miss[length(time)-1] > 0
+  let time_us = (tstop - supply_slow)*1e6
+end
+if time_us < 0
+  let time_us = 0
+end
+print time_us
+.endc
+.end
