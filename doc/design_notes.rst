@@ -23,6 +23,21 @@ DAC correction did not fade completely
    once the P pair is off, and biases the N-DAC follower, with a 10 nA pull-up on its gate
    node. The leftover is 0.2 to 0.5 uV (block run at ff, 125 C).
 
+DAC mirror input at the rail
+   A plain diode input on the N-DAC mirror leaves the DAC tail device without headroom at the
+   top rail. A copy of the core with that input, run by hand through ``bench/dac.sp`` at ss,
+   -40 C and 2.7 V with typical passives, gave an N-DAC span of 0.009 mV at VDD against
+   1.06 mV at the trim point. At tt the span at the trim point was 3.26 mV against 6.62 mV at
+   mid-supply, so the code found there would overcorrect by two. Both DAC mirrors therefore
+   have a low-voltage input, a follower loop that holds the DAC tail device's drain about
+   0.25 V from its rail. With it the span stays within 1.8 % of the trim point's at the rail
+   and 0.8 V inside it (``dac`` at ss_cold, tt and ff_hot).
+
+DAC span point inside the handover
+   The first ``dac`` bench compared the N-DAC span at mid-supply with its trim point. At 2.7 V
+   mid-supply lies in the handover, where the N correction fades with its pair by design, and
+   the bench reported 21 % at ss_cold. Both mid-range points now lie 0.8 V inside the rails.
+
 N pair in triode near the top rail when hot
    The top folding nodes sat below VDD by the folding sources' degeneration drop and the
    top cascode's bias drop, both PTAT I R drops. At 125 C and a common mode of VDD the

@@ -85,8 +85,9 @@ figures are the ones named in ``signoff/colsa.toml`` and the specification's lim
      - Each DAC mirror has a low-voltage input that holds its DAC tail device's drain about
        0.25 V from the rail and drives the mirror gates through a level shift. The P-DAC gets
        the same input at the bottom rail.
-     - ``trim`` bench (offset_trimmed, offset_held, handover_step); core block bench of the
-       correction at its trim point, at mid-supply and at the rail
+     - ``dac`` bench at every corner (the project's rows n_dac_headroom and p_dac_headroom,
+       span within 5 % of the trim point's); ``trim`` bench (offset_trimmed, offset_held,
+       handover_step)
    * - 10
      - Bandwidth and phase margin are required with the extracted core, but the loop bench
        runs on schematics. A wiring capacitance of 1 pF at VIN costs about 1 degree at ff_hot,

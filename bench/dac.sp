@@ -1,0 +1,89 @@
+COLSA trim DAC span at each pair's trim point, in its own region and at its rail
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../netlist/colsa_bias.sp
+.include ../netlist/colsa_core.sp
+.include ../netlist/colsa_output.sp
+.include ../netlist/colsa_network.sp
+.include ../netlist/colsa_opamp.sp
+.include ../netlist/colsa.sp
+.param vdd=3.3
+
+* FIXTURE
+* TPLOW and TNLOW drive bits 4 to 0, TPHIGH and TNHIGH bit 5, so a case holds code 0, 32 or 63.
+.subckt fixture CM OUT MID TPHIGH TPLOW TNHIGH TNLOW VDD
+Rinp CM inp 1
+Rinn CM inn 1
+Rref MID ref 10
+Rtp5 TPHIGH tp5 1k
+Rtp4 TPLOW tp4 1k
+Rtp3 TPLOW tp3 1k
+Rtp2 TPLOW tp2 1k
+Rtp1 TPLOW tp1 1k
+Rtp0 TPLOW tp0 1k
+Rtn5 TNHIGH tn5 1k
+Rtn4 TNLOW tn4 1k
+Rtn3 TNLOW tn3 1k
+Rtn2 TNLOW tn2 1k
+Rtn1 TNLOW tn1 1k
+Rtn0 TNLOW tn0 1k
+Xdut inp inn ref OUT tp5 tp4 tp3 tp2 tp1 tp0 tn5 tn4 tn3 tn2 tn1 tn0 VDD 0 colsa
+Rload OUT MID 10k
+Cload OUT MID 20p
+.ends fixture
+
+* SUPPLY AND CODE LEVELS
+Vdd vdd 0 {vdd}
+Vmid mid 0 {vdd/2}
+Vhigh high 0 {vdd}
+
+* COMMON MODES
+* The N pair is trimmed 0.2 V below VDD and the P pair 0.2 V above VSS. The N-DAC tail
+* device has least headroom at VDD, the P-DAC tail device at VSS. The mid-range points lie
+* 0.8 V inside the rails, because at 2.7 V mid-supply falls in the handover, where each
+* correction fades with its pair by design.
+Vntrim ntrim 0 {vdd-0.2}
+Vnmid nmid 0 {vdd-0.8}
+Vnrail nrail 0 {vdd}
+Vptrim ptrim 0 0.2
+Vpmid pmid 0 0.8
+Vprail prail 0 0
+
+* N-DAC AT CODES 0 AND 63, P CODE 32
+Xntrim0 ntrim ntrim0 mid high 0 0 0 vdd fixture
+Xntrim63 ntrim ntrim63 mid high 0 high high vdd fixture
+Xnmid0 nmid nmid0 mid high 0 0 0 vdd fixture
+Xnmid63 nmid nmid63 mid high 0 high high vdd fixture
+Xnrail0 nrail nrail0 mid high 0 0 0 vdd fixture
+Xnrail63 nrail nrail63 mid high 0 high high vdd fixture
+
+* P-DAC AT CODES 0 AND 63, N CODE 32
+Xptrim0 ptrim ptrim0 mid 0 0 high 0 vdd fixture
+Xptrim63 ptrim ptrim63 mid high high high 0 vdd fixture
+Xpmid0 pmid pmid0 mid 0 0 high 0 vdd fixture
+Xpmid63 pmid pmid63 mid high high high 0 vdd fixture
+Xprail0 prail prail0 mid 0 0 high 0 vdd fixture
+Xprail63 prail prail63 mid high high high 0 vdd fixture
+
+.control
+op
+
+* SPAN FROM CODE 0 TO CODE 63, INPUT-REFERRED
+let n_span_trim_mv = 1e3*(v(ntrim0) - v(ntrim63))/20
+let n_span_mid_mv = 1e3*(v(nmid0) - v(nmid63))/20
+let n_span_rail_mv = 1e3*(v(nrail0) - v(nrail63))/20
+let p_span_trim_mv = 1e3*(v(ptrim0) - v(ptrim63))/20
+let p_span_mid_mv = 1e3*(v(pmid0) - v(pmid63))/20
+let p_span_rail_mv = 1e3*(v(prail0) - v(prail63))/20
+print n_span_trim_mv n_span_mid_mv n_span_rail_mv p_span_trim_mv p_span_mid_mv p_span_rail_mv
+
+* CHANGE OF THE SPAN AWAY FROM THE TRIM POINT
+let n_fade_pct = 100*abs(n_span_mid_mv/n_span_trim_mv - 1)
+print n_fade_pct
+let n_fade_pct = 100*abs(n_span_rail_mv/n_span_trim_mv - 1)
+print n_fade_pct
+let p_fade_pct = 100*abs(p_span_mid_mv/p_span_trim_mv - 1)
+print p_fade_pct
+let p_fade_pct = 100*abs(p_span_rail_mv/p_span_trim_mv - 1)
+print p_fade_pct
+.endc
+.end

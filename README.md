@@ -1,0 +1,120 @@
+# COLSA
+
+COLSA is a current-sense amplifier hard macro for a microcontroller on SKY130. It amplifies the
+voltage across an external shunt by 20 and adds it to a reference, from a 2.7 V to 3.6 V supply,
+with the shunt anywhere from ground to the rail, from -40 C to 125 C:
+
+    OUT = REF + 20 (INP - INN)
+
+Its op amp has a rail-to-rail input made of an NMOS and a PMOS pair, both in weak inversion. A
+current switch hands the tail current from the P pair to the N pair as the common mode rises. Each
+pair has its own 6-bit trim DAC, which steers a binary fraction of that pair's own tail current
+into the summing cascode, so each correction fades with its pair across the handover and the
+trimmed offset stays flat. The trim codes are pins, set at wafer sort by the trim procedure in
+`colsa/trim.py`. Every device is a 5 V g5v0d10v5 MOS, res_high_po or cap_mim_m3_1.
+
+```
+             R1 = 6 k        R2 = 120 k
+ INP ──────/\/\/───┬──────/\/\/──────────── REF
+                   │ VIP
+ INN ──────/\/\/───┼───┬──/\/\/────────────────────┐
+                   │   │ VIN                       │
+              ┌────▼───▼──────────┐ GP  ┌───────────────┐
+ TP5..TP0 ───►│ colsa_core        ├────►│ colsa_output  ├──┴── OUT
+ TN5..TN0 ───►│ P pair, N pair,   │ GN  │ class-AB,     │
+              │ handover, 2 DACs, ├────►│ Miller C, Rz  │
+              │ summing cascode   │     └───────▲───────┘
+              └─────────▲─────────┘             │
+                        │ VBP VCP VCN VBN VSW   │
+                  ┌─────┴─────────┐             │
+                  │ colsa_bias    ├─────────────┘
+                  │ beta multiplier│
+                  └───────────────┘
+```
+
+## Blocks
+
+| Cell | File | Contents |
+|---|---|---|
+| colsa_bias | `netlist/colsa_bias.sp` | Weak-inversion beta multiplier (1 uA, PTAT) with start-up, cascoded copies, VBP VCP VCN VBN VSW |
+| colsa_core | `netlist/colsa_core.sp` | Both input pairs, tail, handover switch and 5 to 6 mirror, both DACs with low-voltage mirror inputs, steering switches and code inverters, folded summing cascode with a floating replica |
+| colsa_output | `netlist/colsa_output.sp` | Floating class-AB pair, two translinear stacks, common-source output devices, Miller capacitors with nulling resistors |
+| colsa_network | `netlist/colsa_network.sp` | res_high_po difference network, R1 = 4 units in parallel, R2 = 5 in series, each side |
+| colsa_opamp, colsa | `netlist/colsa_opamp.sp`, `netlist/colsa.sp` | Parents that the benches include |
+
+The top subcircuit is `colsa INP INN REF OUT TP5 TP4 TP3 TP2 TP1 TP0 TN5 TN4 TN3 TN2 TN1 TN0 VDD VSS`.
+Trim codes are offset binary with 32 at the centre. Raising either code lowers the offset at the pins.
+
+## Results
+
+All figures are from the schematic netlists (no layout is drawn yet), from
+`signoff run signoff/colsa.toml` on 2026-12-25 at the three corners of the specification's limits
+(tt 3.3 V 25 C; ss_cold ss 2.7 V -40 C with high passives; ff_hot ff 3.6 V 125 C with low passives),
+with 12 mismatch samples a corner for the trim rows. The `dac` rows come from
+`signoff sim signoff/colsa.toml dac` at each of those corners on the same day. Worst values over
+corners, common modes and samples are given.
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| offset_trimmed | 0.5 mV | 0.136 mV | tt |
+| offset_held | 2.0 mV | 0.854 mV | ff_hot |
+| offset_held_stretch (stretch) | 1.0 mV | 0.854 mV | ff_hot |
+| handover_step | 0.3 mV | 0.253 mV | tt |
+| trim_converged | 1 | 1 in all 36 samples | |
+| offset_untrimmed (printed) | | 0.995 mV | ff_hot |
+| gain_error | 1 % | 0.221 % | ff_hot |
+| bandwidth | 250 kHz | 419 kHz | ss_cold |
+| phase_margin | 60 deg | 63.8 deg | ff_hot, common mode high, 20 pF |
+| swing_low | 0.1 V | 0.036 V | ff_hot |
+| swing_high | 0.1 V | 0.045 V | ff_hot |
+| supply_current (tt only) | 400 uA | 171 uA | tt |
+| noise (stretch) | 35 nV/rtHz | 29.9 nV/rtHz | ff_hot, common mode high |
+| function_typical | 1 % | 0.022 % | tt |
+| function_corners | 1 % | 0.215 % | ff_hot |
+| startup | 50 us | 28.0 us | ss_cold |
+| n_dac_headroom (project row) | 5 % | 1.7 % | ss_cold |
+| p_dac_headroom (project row) | 5 % | 2.4 % | ff_hot |
+| model_agreement | 0.2 mV | not built yet | |
+| trim_yield (stretch) | 99 % | not built yet | |
+| core_area (printed) | | not drawn yet | |
+
+The specification asks for bandwidth and phase margin with the extracted core. Until the core is
+drawn they are measured with its schematic, and the item stays open in `signoff/pending`.
+
+## Use
+
+    make          # builds and runs the whole sign-off
+    make test     # runs the tests of the project's own measurements and trim procedure
+
+`make BENCH` (trim, gain, loop, swing, iq, noise, function, startup, dac) runs one bench at tt.
+`python3 -m colsa.trim --process tt --seed 3 --curve` trims one mismatch sample outside the sign-off
+and prints its codes, figures and offset curve.
+
+The project needs `signoff`, the sign-off command of this workplace, together with ngspice and
+libngspice, OpenVAF, Magic, Netgen and KLayout. The last line of a sign-off run is its verdict,
+and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
+`signoff/pending`, the one list of open items, which CI prints.
+
+CI (`.ci/run`) installs the Python packages in `requirements.txt`, builds, runs the tests and the
+whole sign-off, and fails on SIGNOFF FAIL or ERROR.
+
+## Trim procedure
+
+`colsa/trim.py` acts as the wafer-sort tester. It holds one ngspice session open through
+libngspice and sets the code pins with `alter` on their sources, so the deck is never expanded
+again. At 25 C and 3.3 V it searches TP by successive approximation at a common mode of 0.2 V,
+then TN at VDD - 0.2 V, each ending with the better of two neighbouring codes, and checks the
+offset at mid-supply. A search converges when its residual is within one LSB (0.11 mV) and its
+code is neither 0 nor 63. The trim bench then sweeps the common mode from 0 to VDD in 50 mV steps
+at every supply and temperature of the grid (2.7, 3.3, 3.6 V by -40, 25, 125 C), with the codes
+held, and once more untrimmed.
+
+One sample takes 42 s of CPU when it runs alone (tt, sample 4, on 2026-12-25) and 60 to 148 s
+each when twelve run at once on eight cores (`signoff sim ... trim` at ss_cold and ff_hot). The
+bench prints this as `sample_cpu_s`.
+
+## Documents
+
+- `doc/design_review.rst`: the faults the plan was reviewed for, with their fixes and the runs
+  that cover them.
+- `doc/design_notes.rst`: each design failure met, with its cause and fix.
