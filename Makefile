@@ -1,6 +1,6 @@
 CONFIG := signoff/colsa.toml
 PYTHON ?= python3
-BENCHES := trim gain loop swing iq noise function startup
+BENCHES := trim gain loop swing iq noise function startup dac
 LEAVES := $(wildcard netlist/colsa_*.sp)
 
 .PHONY: all build signoff test $(BENCHES)
