@@ -52,6 +52,12 @@ class Session:
         self._callbacks = (_SEND_CHAR(self._print), _SEND_STAT(lambda *_: 0), _EXIT(self._exit))
         self._lib.ngSpice_Init(self._callbacks[0], self._callbacks[1], self._callbacks[2], None, None, None, None)
 
+        # One thread and the kit's HSPICE compatibility, as the sign-off tool's start-up file
+        # sets them for its decks. libngspice reads no start-up file, so without these the
+        # netlist would be parsed in another mode and ngspice would use every core.
+        for setting in ("set num_threads=1", "set ngbehavior=hsa", "set ng_nomodcheck"):
+            self.command(setting)
+
     def _print(self, text, _ident, _user):
         line = text.decode(errors="replace")
         self.output.append(re.sub(r"^std(out|err) ", "", line))

@@ -109,13 +109,14 @@ class Macro:
         return float(measure.offset([self.session.value("v(out)")], [self.session.value("v(ref)")])[0])
 
     def sweep(self):
-        """Offset over the common mode from 0 to VDD in SWEEP_STEP steps."""
+        """Offset over the common mode from 0 to VDD in SWEEP_STEP steps.
+
+        Each point is an operating point of its own. Under the kit's HSPICE compatibility mode
+        a dc sweep falls back to gmin stepping at every point and takes twice as long.
+        """
         points = int(round(self.vdd / SWEEP_STEP))
-        self.session.command(f"dc vcm 0 {points * SWEEP_STEP:.6g} {SWEEP_STEP:.6g}")
-        common_mode = self.session.vector("v(cm)")
-        if len(common_mode) != points + 1:
-            raise SimulationError(f"the sweep gave {len(common_mode)} points, not {points + 1}")
-        return common_mode, measure.offset(self.session.vector("v(out)"), self.session.vector("v(ref)"))
+        common_mode = numpy.round(numpy.arange(points + 1) * SWEEP_STEP, 6)
+        return common_mode, numpy.array([self.offset_at(volts) for volts in common_mode])
 
 
 def deck(header, netlist):

@@ -76,20 +76,34 @@ def test_tester_sets_code_bits_at_the_supply():
     assert "alter vtn5 dc=0" in macro.session.commands[-12:]
 
 
-def test_tester_refuses_a_short_sweep():
-    common_mode = numpy.arange(0, 3.0, 0.05)
-    session = CannedSession({"v(cm)": common_mode, "v(out)": common_mode * 0 + 1.65, "v(ref)": common_mode * 0 + 1.65})
-    with pytest.raises(SimulationError):
-        trim.Macro("header", "netlist", session).sweep()
+class PointSession(CannedSession):
+    """Gives V(OUT) as a function of the common mode last set with alter."""
+
+    def __init__(self, out_of_common_mode):
+        super().__init__({})
+        self.out_of_common_mode, self.common_mode = out_of_common_mode, 0.0
+
+    def command(self, text):
+        super().command(text)
+        if text.startswith("alter vcm dc="):
+            self.common_mode = float(text.split("=")[1])
+
+    def value(self, name):
+        return {"v(out)": self.out_of_common_mode(self.common_mode), "v(ref)": 1.65}[name]
 
 
-def test_tester_refuses_a_garbled_sweep():
-    common_mode = numpy.arange(0, 3.301, 0.05)
-    out = common_mode * 0 + 1.65
-    out[10] = numpy.nan
-    session = CannedSession({"v(cm)": common_mode, "v(out)": out, "v(ref)": common_mode * 0 + 1.65})
+def test_sweep_visits_every_point_from_rail_to_rail():
+    macro = trim.Macro("header", "netlist", PointSession(lambda volts: 1.65 + 20 * 1e-4 * volts))
+    common_mode, offset = macro.sweep()
+    assert len(common_mode) == 67
+    assert common_mode[0] == 0.0 and common_mode[-1] == pytest.approx(3.3)
+    assert offset == pytest.approx(1e-4 * common_mode)
+
+
+def test_sweep_refuses_a_garbled_point():
+    macro = trim.Macro("header", "netlist", PointSession(lambda volts: float("nan") if volts == 1.0 else 1.65))
     with pytest.raises(measure.MeasurementError):
-        trim.Macro("header", "netlist", session).sweep()
+        macro.sweep()
 
 
 def test_code_outside_range_is_refused():

@@ -109,9 +109,11 @@ code is neither 0 nor 63. The trim bench then sweeps the common mode from 0 to V
 at every supply and temperature of the grid (2.7, 3.3, 3.6 V by -40, 25, 125 C), with the codes
 held, and once more untrimmed.
 
-One sample takes 42 s of CPU when it runs alone (tt, sample 4, on 2026-12-25) and 60 to 148 s
-each when twelve run at once on eight cores (`signoff sim ... trim` at ss_cold and ff_hot). The
-bench prints this as `sample_cpu_s`.
+The session sets ngspice's HSPICE compatibility mode, which the kit's models need and which the
+sign-off tool sets for its decks. In that mode every operating point of the macro falls back to
+gmin stepping, so one sample takes about 6.5 minutes of one core (395 s for tt, seed 3, run alone
+on 2026-12-25), against the plan's budget of one minute. The miss is listed in `signoff/pending`.
+The bench prints the time as `sample_cpu_s`.
 
 ## Documents
 
