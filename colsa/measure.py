@@ -1,5 +1,3 @@
-"""Offset figures from common-mode sweeps of the macro."""
-
 import numpy
 
 GAIN = 20.0

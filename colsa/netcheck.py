@@ -1,5 +1,3 @@
-"""Project rules for hand-written netlists, checked before any simulation."""
-
 import pathlib
 import re
 import sys

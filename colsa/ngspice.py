@@ -1,5 +1,3 @@
-"""One ngspice session held open through libngspice."""
-
 import ctypes
 import ctypes.util
 import math

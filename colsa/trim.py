@@ -1,5 +1,3 @@
-"""Wafer-sort trim of the COLSA input pairs, on the transistor netlist through one ngspice session."""
-
 import argparse
 import dataclasses
 import os
