@@ -4,6 +4,7 @@ import os
 import pathlib
 import sys
 import time
+import tomllib
 
 import numpy
 
@@ -126,6 +127,9 @@ def deck(header, netlist):
 .include "{netlist}"
 .include "{ROOT / 'netlist/colsa_opamp.sp'}"
 .include "{ROOT / 'netlist/colsa.sp'}"
+* Plain Newton iteration from the initial guess fails on the macro's weak-inversion branches
+* (Design notes, section Measurement), so each operating point starts with gmin stepping.
+.option noopiter
 vsupply vdd 0 {TRIM_VDD}
 vreference refs 0 {TRIM_VDD / 2}
 rreference refs ref 10
@@ -189,11 +193,13 @@ def characterise(macro, tp, tn):
 
 
 def standalone_header(folder, process, seed):
-    """Models for a run outside the sign-off tool: the kit's section for the process, with mismatch for a seed."""
+    """Models for a run outside the sign-off tool: the kit's section for the process, with mismatch for a seed,
+    and the simulator options of the sign-off configuration."""
     section = process + ("_mm" if seed else "")
     path = pathlib.Path(folder) / "header.spice"
+    options = tomllib.loads((ROOT / "signoff/colsa.toml").read_text())["spice"]["options"]
     path.write_text(f".lib \"{os.environ['PDK_ROOT']}/sky130A/libs.tech/combined/sky130.lib.spice\" {section}\n"
-                    f".option seed={seed or 1}\n.temp {TRIM_TEMP}\n")
+                    f".option seed={seed or 1}\n.option {options}\n.temp {TRIM_TEMP}\n")
     return path
 
 

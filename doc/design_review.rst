@@ -70,8 +70,8 @@ figures are the ones named in ``signoff/colsa.toml`` and the specification's lim
      - One libngspice session a sample, codes set by ``alter`` on the code-pin sources, no reset.
        The time of one sample is recorded with the trim bench.
      - CI wall time; ``sample_cpu_s`` printed by the ``trim`` bench. A sample takes about
-       6.5 minutes in the kit's HSPICE compatibility mode, so the budget is missed and listed in
-       ``signoff/pending``
+       6 minutes, because every operating point of the macro needs gmin stepping, so the budget
+       is missed and listed in ``signoff/pending``
    * - 8
      - With a 1 ms supply ramp and REF at VDD/2, OUT settles to 1 % of its final value only
        90 us after VDD crosses 90 %, whatever the circuit does.

@@ -110,10 +110,11 @@ at every supply and temperature of the grid (2.7, 3.3, 3.6 V by -40, 25, 125 C),
 held, and once more untrimmed.
 
 The session sets ngspice's HSPICE compatibility mode, which the kit's models need and which the
-sign-off tool sets for its decks. Every operating point of the macro falls back to gmin stepping
-(the bias block's cascoded VBP branch does not converge by plain Newton iteration; see Design
-notes, section Measurement), so one sample takes about 6.5 minutes of one core (395 s for tt, seed 3, run alone
-on 2026-12-25), against the plan's budget of one minute. The miss is listed in `signoff/pending`.
+sign-off tool sets for its decks. Every operating point of the macro needs gmin stepping (its weak-
+inversion branches on the kit's 5 V models do not converge by plain Newton iteration; see Design
+notes, section Measurement), so one sample takes about 6 minutes of one core (359 s for tt, seed 3,
+run alone on 2026-12-25), against the plan's budget of one minute. The miss is listed in
+`signoff/pending`.
 The bench prints the time as `sample_cpu_s`.
 
 ## Documents
