@@ -47,21 +47,21 @@ Trim codes are offset binary with 32 at the centre. Raising either code lowers t
 
 ## Results
 
-All figures are from the schematic netlists (no layout is drawn yet), from
-`signoff run signoff/colsa.toml` on 2026-12-25 at the three corners of the specification's limits
-(tt 3.3 V 25 C; ss_cold ss 2.7 V -40 C with high passives; ff_hot ff 3.6 V 125 C with low passives),
-with 12 mismatch samples a corner for the trim rows. The `dac` rows come from
-`signoff sim signoff/colsa.toml dac` at each of those corners on the same day. Worst values over
-corners, common modes and samples are given.
+All figures are from the schematic netlists (no layout is drawn yet), from the
+`signoff run signoff/colsa.toml` of the CI run on 2026-12-25 at commit c70b13b, at the three
+corners of the specification's limits (tt 3.3 V 25 C; ss_cold ss 2.7 V -40 C with high passives;
+ff_hot ff 3.6 V 125 C with low passives), with 12 mismatch samples a corner for the trim rows.
+Worst values over corners, common modes and samples are given. In that run a trim sample took
+333 to 401 s of one core.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| offset_trimmed | 0.5 mV | 0.136 mV | tt |
-| offset_held | 2.0 mV | 0.854 mV | ff_hot |
-| offset_held_stretch (stretch) | 1.0 mV | 0.854 mV | ff_hot |
-| handover_step | 0.3 mV | 0.253 mV | tt |
+| offset_trimmed | 0.5 mV | 0.124 mV | ff_hot sample 9 |
+| offset_held | 2.0 mV | 0.859 mV | ff_hot sample 8 |
+| offset_held_stretch (stretch) | 1.0 mV | 0.859 mV | ff_hot sample 8 |
+| handover_step | 0.3 mV | 0.159 mV | ff_hot sample 9 |
 | trim_converged | 1 | 1 in all 36 samples | |
-| offset_untrimmed (printed) | | 0.995 mV | ff_hot |
+| offset_untrimmed (printed) | | 1.572 mV | ss_cold sample 4 |
 | gain_error | 1 % | 0.221 % | ff_hot |
 | bandwidth | 250 kHz | 419 kHz | ss_cold |
 | phase_margin | 60 deg | 63.8 deg | ff_hot, common mode high, 20 pF |
@@ -72,8 +72,8 @@ corners, common modes and samples are given.
 | function_typical | 1 % | 0.022 % | tt |
 | function_corners | 1 % | 0.215 % | ff_hot |
 | startup | 50 us | 28.0 us | ss_cold |
-| n_dac_headroom (project row) | 5 % | 1.7 % | ss_cold |
-| p_dac_headroom (project row) | 5 % | 2.4 % | ff_hot |
+| n_dac_headroom (project row) | 5 % | 1.74 % | ss_cold |
+| p_dac_headroom (project row) | 5 % | 2.40 % | ff_hot |
 | model_agreement | 0.2 mV | not built yet | |
 | trim_yield (stretch) | 99 % | not built yet | |
 | core_area (printed) | | not drawn yet | |
