@@ -1,35 +1,7 @@
 COLSA trim DAC span at each pair's trim point, in its own region and at its rail
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../netlist/colsa_bias.sp
-.include ../netlist/colsa_core.sp
-.include ../netlist/colsa_output.sp
-.include ../netlist/colsa_network.sp
-.include ../netlist/colsa_opamp.sp
-.include ../netlist/colsa.sp
+.include fixture.sp
 .param vdd=3.3
-
-* FIXTURE
-* TPLOW and TNLOW drive bits 4 to 0, TPHIGH and TNHIGH bit 5, so a case holds code 0, 32 or 63.
-.subckt fixture CM OUT MID TPHIGH TPLOW TNHIGH TNLOW VDD
-Rinp CM inp 1
-Rinn CM inn 1
-Rref MID ref 10
-Rtp5 TPHIGH tp5 1k
-Rtp4 TPLOW tp4 1k
-Rtp3 TPLOW tp3 1k
-Rtp2 TPLOW tp2 1k
-Rtp1 TPLOW tp1 1k
-Rtp0 TPLOW tp0 1k
-Rtn5 TNHIGH tn5 1k
-Rtn4 TNLOW tn4 1k
-Rtn3 TNLOW tn3 1k
-Rtn2 TNLOW tn2 1k
-Rtn1 TNLOW tn1 1k
-Rtn0 TNLOW tn0 1k
-Xdut inp inn ref OUT tp5 tp4 tp3 tp2 tp1 tp0 tn5 tn4 tn3 tn2 tn1 tn0 VDD 0 colsa
-Rload OUT MID 10k
-Cload OUT MID 20p
-.ends fixture
 
 * SUPPLY AND CODE LEVELS
 Vdd vdd 0 {vdd}
@@ -49,20 +21,20 @@ Vpmid pmid 0 0.8
 Vprail prail 0 0
 
 * N-DAC AT CODES 0 AND 63, P CODE 32
-Xntrim0 ntrim ntrim0 mid high 0 0 0 vdd fixture
-Xntrim63 ntrim ntrim63 mid high 0 high high vdd fixture
-Xnmid0 nmid nmid0 mid high 0 0 0 vdd fixture
-Xnmid63 nmid nmid63 mid high 0 high high vdd fixture
-Xnrail0 nrail nrail0 mid high 0 0 0 vdd fixture
-Xnrail63 nrail nrail63 mid high 0 high high vdd fixture
+Xntrim0 ntrim ntrim ntrim0 mid high 0 0 0 vdd fixture
+Xntrim63 ntrim ntrim ntrim63 mid high 0 high high vdd fixture
+Xnmid0 nmid nmid nmid0 mid high 0 0 0 vdd fixture
+Xnmid63 nmid nmid nmid63 mid high 0 high high vdd fixture
+Xnrail0 nrail nrail nrail0 mid high 0 0 0 vdd fixture
+Xnrail63 nrail nrail nrail63 mid high 0 high high vdd fixture
 
 * P-DAC AT CODES 0 AND 63, N CODE 32
-Xptrim0 ptrim ptrim0 mid 0 0 high 0 vdd fixture
-Xptrim63 ptrim ptrim63 mid high high high 0 vdd fixture
-Xpmid0 pmid pmid0 mid 0 0 high 0 vdd fixture
-Xpmid63 pmid pmid63 mid high high high 0 vdd fixture
-Xprail0 prail prail0 mid 0 0 high 0 vdd fixture
-Xprail63 prail prail63 mid high high high 0 vdd fixture
+Xptrim0 ptrim ptrim ptrim0 mid 0 0 high 0 vdd fixture
+Xptrim63 ptrim ptrim ptrim63 mid high high high 0 vdd fixture
+Xpmid0 pmid pmid pmid0 mid 0 0 high 0 vdd fixture
+Xpmid63 pmid pmid pmid63 mid high high high 0 vdd fixture
+Xprail0 prail prail prail0 mid 0 0 high 0 vdd fixture
+Xprail63 prail prail prail63 mid high high high 0 vdd fixture
 
 .control
 op

@@ -17,7 +17,7 @@ Vcm cm 0 DC 0.1 PWL(0 0.1 500u 0.1 505u {(21*1.35-vdd/2)/20} 1000u {(21*1.35-vdd
 * 5 kHz at 50 mV amplitude, split evenly between INP and INN
 Vsinp p cm SIN(0 25m 5k)
 Vsinn n cm SIN(0 -25m 5k)
-Xf p n out mid code vdd fixture
+Xf p n out mid code 0 code 0 vdd fixture
 
 .option noinit
 

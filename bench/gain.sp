@@ -16,24 +16,25 @@ Vdiff diff 0 0
 Vcmlow cmlow 0 0
 Eplow plow cmlow diff 0 0.5
 Enlow nlow cmlow diff 0 -0.5
-Xlow plow nlow outlow mid code vdd fixture
+Xlow plow nlow outlow mid code 0 code 0 vdd fixture
 
 Vcmmid cmmid 0 {vdd/2}
 Epmid pmid cmmid diff 0 0.5
 Enmid nmid cmmid diff 0 -0.5
-Xmid pmid nmid outmid mid code vdd fixture
+Xmid pmid nmid outmid mid code 0 code 0 vdd fixture
 
 Vcmhigh cmhigh 0 {vdd}
 Ephigh phigh cmhigh diff 0 0.5
 Enhigh nhigh cmhigh diff 0 -0.5
-Xhigh phigh nhigh outhigh mid code vdd fixture
+Xhigh phigh nhigh outhigh mid code 0 code 0 vdd fixture
 
 .control
 save v(outlow) v(xlow.inp) v(xlow.inn) v(outmid) v(xmid.inp) v(xmid.inn) v(outhigh) v(xhigh.inp) v(xhigh.inn)
 
 * SWEEP
-* Every point of this sweep needs gmin stepping under ngbehavior=hsa, so the sweep stops 5 mV
-* beyond the end points and takes 5 mV steps. The crossings are interpolated on a straight line.
+* Every point of this sweep needs gmin stepping (Design notes, section Measurement), so the
+* sweep stops 5 mV beyond the end points and takes 5 mV steps. The crossings are interpolated on
+* a straight line.
 let supply = @vdd[dc]
 let span = (supply/2 - 0.15)/20
 dc vdiff -$&span $&span 5m

@@ -10,7 +10,7 @@ Vcode code 0 DC {vdd} PWL(0 0 10n {vdd})
 
 * IDLE AT MID COMMON MODE
 Vcm cm 0 {vdd/2}
-Xidle cm cm out mid code vdd fixture
+Xidle cm cm out mid code 0 code 0 vdd fixture
 
 .option noinit
 

@@ -12,11 +12,11 @@ Vcode code 0 DC {vdd} PWL(0 0 10n {vdd})
 * The signal source sits in series with INP, so the output noise is referred to INP - INN.
 Vcmlow cmlow 0 0.1
 Vsiglow plow cmlow DC 0 AC 1
-Xlow plow cmlow outlow mid code vdd fixture
+Xlow plow cmlow outlow mid code 0 code 0 vdd fixture
 
 Vcmhigh cmhigh 0 {vdd-0.1}
 Vsighigh phigh cmhigh DC 0 AC 1
-Xhigh phigh cmhigh outhigh mid code vdd fixture
+Xhigh phigh cmhigh outhigh mid code 0 code 0 vdd fixture
 
 .control
 * NOISE AT 10 KHZ

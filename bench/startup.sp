@@ -13,8 +13,8 @@ Vmidslow midslow 0 PWL(0 0 1m {vdd/2})
 
 Vinp p 0 {vdd/2+0.01}
 Vinn n 0 {vdd/2-0.01}
-Xfast p n outfast midfast vddfast vddfast fixture
-Xslow p n outslow midslow vddslow vddslow fixture
+Xfast p n outfast midfast vddfast 0 vddfast 0 vddfast fixture
+Xslow p n outslow midslow vddslow 0 vddslow 0 vddslow fixture
 
 .option noinit
 

@@ -11,10 +11,10 @@ Vcode code 0 DC {vdd} PWL(0 0 10n {vdd})
 * OVERDRIVEN BOTH WAYS
 Vlowp lowp 0 {vdd/2-0.15}
 Vlown lown 0 {vdd/2+0.15}
-Xlow lowp lown outlow mid code vdd fixture
+Xlow lowp lown outlow mid code 0 code 0 vdd fixture
 Vhighp highp 0 {vdd/2+0.15}
 Vhighn highn 0 {vdd/2-0.15}
-Xhigh highp highn outhigh mid code vdd fixture
+Xhigh highp highn outhigh mid code 0 code 0 vdd fixture
 
 .control
 save v(vdd) v(outlow) v(outhigh)

@@ -110,8 +110,8 @@ class Macro:
     def sweep(self):
         """Offset over the common mode from 0 to VDD in SWEEP_STEP steps.
 
-        Each point is an operating point of its own. Under the kit's HSPICE compatibility mode
-        a dc sweep falls back to gmin stepping at every point and takes twice as long.
+        Each point is an operating point of its own: a dc sweep of the macro falls back to gmin
+        stepping at every point as well, so it gains nothing (Design notes, section Measurement).
         """
         points = int(round(self.vdd / SWEEP_STEP))
         common_mode = numpy.round(numpy.arange(points + 1) * SWEEP_STEP, 6)
