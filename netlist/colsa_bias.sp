@@ -1,4 +1,4 @@
-.subckt colsa_bias VBP VCP VCN VBN VSW VDD VSS
+.subckt colsa_bias VBP VBN VSW VDD VSS
 
 * BETA MULTIPLIER
 XMP1 VBNC VBPC VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ L = 4 for branch matching

@@ -1,4 +1,4 @@
-.subckt colsa_core VIP VIN TP5 TP4 TP3 TP2 TP1 TP0 TN5 TN4 TN3 TN2 TN1 TN0 VBP VCP VCN VBN VSW GP GN VDD VSS
+.subckt colsa_core VIP VIN TP5 TP4 TP3 TP2 TP1 TP0 TN5 TN4 TN3 TN2 TN1 TN0 VBP VBN VSW GP GN VDD VSS
 
 * P INPUT PAIR
 * The VIP devices fold into the output side (FBO), the VIN devices into the mirror side (FBM).
@@ -273,7 +273,7 @@ XTM FTM VTG STM VDD sky130_fd_pr__pfet_g5v0d10v5 w=336 l=4 ad=97.44 as=97.44 pd=
 XTO FTO VTG STO VDD sky130_fd_pr__pfet_g5v0d10v5 w=336 l=4 ad=97.44 as=97.44 pd=672.58 ps=672.58
 
 * TOP CASCODES
-* Both cascode gates are made locally instead of taken from VCP and VCN, because the degenerated folding nodes sit lower than those gates assume.
+* Both cascode gates are made locally, because the degenerated folding nodes sit lower than the bias block's cascode gates assume.
 XCPR VCPL VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 2 uA reference
 XRCP VDD SCP VSS sky130_fd_pr__res_high_po w=0.69 l=282  $ 135 kOhm, 0.27 V
 XCPD VCPL VCPL SCP VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58

@@ -25,7 +25,7 @@ trimmed offset stays flat. The trim codes are pins, set at wafer sort by the tri
               │ handover, 2 DACs, ├────►│ Miller C, Rz  │
               │ summing cascode   │     └───────▲───────┘
               └─────────▲─────────┘             │
-                        │ VBP VCP VCN VBN VSW   │
+                        │ VBP VBN VSW           │
                   ┌─────┴─────────┐             │
                   │ colsa_bias    ├─────────────┘
                   │ beta multiplier│
@@ -36,7 +36,7 @@ trimmed offset stays flat. The trim codes are pins, set at wafer sort by the tri
 
 | Cell | File | Contents |
 |---|---|---|
-| colsa_bias | `netlist/colsa_bias.sp` | Weak-inversion beta multiplier (1 uA, PTAT) with start-up, cascoded copies, VBP VCP VCN VBN VSW |
+| colsa_bias | `netlist/colsa_bias.sp` | Weak-inversion beta multiplier (1 uA, PTAT) with start-up, cascoded copies, VBP VBN VSW |
 | colsa_core | `netlist/colsa_core.sp` | Both input pairs, tail, handover switch and 5 to 6 mirror, both DACs with low-voltage mirror inputs, steering switches and code inverters, folded summing cascode with a floating replica |
 | colsa_output | `netlist/colsa_output.sp` | Floating class-AB pair, two translinear stacks, common-source output devices, Miller capacitors with nulling resistors |
 | colsa_network | `netlist/colsa_network.sp` | res_high_po difference network, R1 = 4 units in parallel, R2 = 5 in series, each side |
