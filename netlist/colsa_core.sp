@@ -305,19 +305,4 @@ XBO FBO XN SBO VSS sky130_fd_pr__nfet_g5v0d10v5 w=240 l=3 ad=69.6 as=69.6 pd=480
 XRBM SBM VSS VSS sky130_fd_pr__res_high_po w=2.85 l=86  $ 10 kOhm, 0.22 V at 22 uA
 XRBO SBO VSS VSS sky130_fd_pr__res_high_po w=2.85 l=86
 
-* WIRE LOAD ESTIMATES
-Cw_sp SP VSS 10f
-Cw_sn SN VSS 10f
-Cw_ftm FTM VSS 5f
-Cw_fto FTO VSS 5f
-Cw_fbm FBM VSS 5f
-Cw_fbo FBO VSS 5f
-Cw_xp XP VSS 3f
-Cw_xn XN VSS 3f
-Cw_gp GP VSS 5f
-Cw_gn GN VSS 5f
-Cw_dp DP VSS 3f
-Cw_dn DN VSS 3f
-Cw_gdp GDP VSS 10f
-Cw_gdn GDN VSS 10f
 .ends colsa_core

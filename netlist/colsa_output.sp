@@ -19,9 +19,9 @@ XMNS2 VAN VAN AN1 AN1 sky130_fd_pr__nfet_g5v0d10v5 w=6 l=1 ad=1.74 as=1.74 pd=12
 XMPB VAN VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ 5 uA
 
 * MILLER COMPENSATION
-XCCP OUT ZP sky130_fd_pr__cap_mim_m3_1 w=27.1 l=27.1  $ 1.5 pF
+XCCP OUT ZP sky130_fd_pr__cap_mim_m3_1 w=28.4 l=28.4  $ 1.65 pF, 60 deg at ff_hot with the extracted core
 XRZP ZP GP VSS sky130_fd_pr__res_high_po w=1.41 l=4  $ 1 kOhm, about 1/gm of the output devices
-XCCN OUT ZN sky130_fd_pr__cap_mim_m3_1 w=27.1 l=27.1  $ 1.5 pF
+XCCN OUT ZN sky130_fd_pr__cap_mim_m3_1 w=28.4 l=28.4  $ 1.65 pF
 XRZN ZN GN VSS sky130_fd_pr__res_high_po w=1.41 l=4  $ 1 kOhm
 
 * WIRE LOAD ESTIMATES
