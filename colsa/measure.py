@@ -51,3 +51,34 @@ def worst(figures):
     """The largest of several figures, each a number."""
     figures = _array(list(figures), "figures")
     return float(figures.max())
+
+
+def sample(time, values, moments):
+    """A transient waveform read at the given moments, linearly between its time points."""
+    time, values = _array(time, "time"), _array(values, "waveform")
+    moments = _array(moments, "read times")
+    if time.shape != values.shape:
+        raise MeasurementError(f"the time has {time.size} points and the waveform {values.size}")
+    if numpy.any(numpy.diff(time) <= 0):
+        raise MeasurementError("the time does not rise from point to point")
+    if moments.min() < time[0] or moments.max() > time[-1]:
+        raise MeasurementError(f"a read time lies outside the transient from {time[0]:.6g} s to {time[-1]:.6g} s")
+    return numpy.interp(moments, time, values)
+
+
+def settled_offset(time, out, ref, early, late, limit, gain=GAIN):
+    """Offset at the late reads of a staircase, after checking that every level had settled.
+
+    A level fails when its offset moved by more than limit from its early read to its late one.
+    """
+    early, late = _array(early, "early reads"), _array(late, "late reads")
+    if early.shape != late.shape or numpy.any(late <= early):
+        raise MeasurementError("every level needs an early read before its late one")
+    before = offset(sample(time, out, early), sample(time, ref, early), gain)
+    after = offset(sample(time, out, late), sample(time, ref, late), gain)
+    drift = numpy.abs(after - before)
+    if drift.max() > limit:
+        level = int(drift.argmax())
+        raise MeasurementError(f"level {level} has not settled: its offset moved {1e6 * drift[level]:.3g} uV "
+                               f"from {early[level]:.6g} s to {late[level]:.6g} s, more than {1e6 * limit:.3g} uV")
+    return after

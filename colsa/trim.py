@@ -34,6 +34,20 @@ SUPPLIES = (2.7, 3.3, 3.6)
 TEMPERATURES = (-40.0, 25.0, 125.0)
 STEP_MARGIN = 0.2         # V kept from each rail in the handover step
 
+# STAIRCASE SWEEP
+# Each level is held for 50 ms, because around the handover the DAC inputs and the idle pair's
+# tail settle through currents of a few nA, and the N-DAC input loop rings for milliseconds when
+# hot. A long hold costs little, since the time step grows once a level has settled. The ramps
+# are slow as well, because a fast one sets off the fast loops, which then need steps of ns.
+HOLD = 50e-3              # s at each common-mode level
+RAMP = 1e-3               # s from one level to the next
+EARLY = 0.5               # settling read, as a fraction of the hold
+MAX_STEP = HOLD / 4
+SETTLE_LIMIT = 1e-6       # V input-referred from the settling read to the last, a tenth of 0.01 mV
+FOLLOW_LIMIT = 1e-6       # V, largest error of the common mode against its level
+LEVELS = int(round(max(SUPPLIES) / SWEEP_STEP)) + 1
+SWEEP_METHODS = ("staircase", "points")
+
 
 @dataclasses.dataclass
 class Search:
@@ -72,9 +86,16 @@ def search(measure_at, polarity, lsb=LSB, bits=BITS):
 
 
 class Macro:
-    """The macro on its tester: supply, reference, common mode and code pins, read by op."""
+    """The macro on its tester: supply, reference, common mode and code pins.
 
-    def __init__(self, header, netlist, session=None):
+    The trim search reads separate operating points. The sweep either steps the common mode
+    through a staircase in one transient or reads a separate operating point at every level.
+    """
+
+    def __init__(self, header, netlist, session=None, method="points"):
+        if method not in SWEEP_METHODS:
+            raise ValueError(f"sweep method {method!r} is none of {', '.join(SWEEP_METHODS)}")
+        self.method = method
         self.session = session or Session()
         self.session.load(deck(header, netlist))
         self.vdd = None
@@ -108,14 +129,61 @@ class Macro:
         return float(measure.offset([self.session.value("v(out)")], [self.session.value("v(ref)")])[0])
 
     def sweep(self):
-        """Offset over the common mode from 0 to VDD in SWEEP_STEP steps.
+        """Offset over the common mode from 0 to VDD in SWEEP_STEP steps."""
+        if self.method == "staircase":
+            return self.sweep_by_staircase()
+        return self.sweep_by_points()
 
-        Each point is an operating point of its own: a dc sweep of the macro falls back to gmin
-        stepping at every point as well, so it gains nothing (Design notes, section Measurement).
-        """
-        points = int(round(self.vdd / SWEEP_STEP))
-        common_mode = numpy.round(numpy.arange(points + 1) * SWEEP_STEP, 6)
+    def sweep_by_points(self):
+        """Each level is an operating point of its own, found afresh by gmin stepping."""
+        common_mode = self.levels()
         return common_mode, numpy.array([self.offset_at(volts) for volts in common_mode])
+
+    def sweep_by_staircase(self):
+        """One transient through the deck's staircase, read twice at every level.
+
+        Each level continues from the last solution, so only the transient's initial operating
+        point needs gmin stepping. A level whose offset still drifts between the two reads fails.
+        """
+        common_mode = self.levels()
+        early, late = staircase_reads(len(common_mode))
+        self.session.command("alter vcm dc=0")
+
+        # Stop half a ramp after the last read, so that rounding of the stop time cannot cut it off.
+        self.session.command(f"tran {RAMP:.9g} {late[-1] + RAMP / 2:.9g} 0 {MAX_STEP:.9g}")
+        time = self.session.vector("time")
+
+        reached = measure.sample(time, self.session.vector("v(cm)"), late)
+        error = numpy.abs(reached - common_mode)
+        if error.max() > FOLLOW_LIMIT:
+            worst = int(error.argmax())
+            raise measure.MeasurementError(f"the common mode reached {reached[worst]:.6g} V, "
+                                           f"not its level of {common_mode[worst]:.6g} V")
+        offset = measure.settled_offset(time, self.session.vector("v(out)"), self.session.vector("v(ref)"),
+                                        early, late, SETTLE_LIMIT)
+        return common_mode, offset
+
+    def levels(self):
+        points = int(round(self.vdd / SWEEP_STEP))
+        return numpy.round(numpy.arange(points + 1) * SWEEP_STEP, 6)
+
+
+def staircase_reads(count):
+    """Times of the settling read and the last read of the first count levels."""
+    if not 0 < count <= LEVELS:
+        raise ValueError(f"the staircase has {LEVELS} levels, not {count}")
+    start = numpy.arange(count) * (HOLD + RAMP)
+    return start + EARLY * HOLD, start + HOLD
+
+
+def staircase_source():
+    """The common-mode source: a dc value for operating points and a rising staircase for tran."""
+    early, late = staircase_reads(LEVELS)
+    start = late - HOLD
+    corners = [f"{moment:.9g} {SWEEP_STEP * level:.6g}" for level in range(LEVELS)
+               for moment in (start[level], early[level], late[level])]
+    rows = [" ".join(corners[index:index + 6]) for index in range(0, len(corners), 6)]
+    return f"vcm cm 0 dc {P_POINT} pwl(\n+ " + "\n+ ".join(rows) + ")"
 
 
 def deck(header, netlist):
@@ -130,10 +198,14 @@ def deck(header, netlist):
 * Plain Newton iteration from the initial guess fails on the macro's weak-inversion branches
 * (Design notes, section Measurement), so each operating point starts with gmin stepping.
 .option noopiter
+* Gear integration, because the trapezoidal rule rings on the long time steps of the staircase's
+* holds.
+.option method=gear
+.save v(cm) v(out) v(ref)
 vsupply vdd 0 {TRIM_VDD}
 vreference refs 0 {TRIM_VDD / 2}
 rreference refs ref 10
-vcm cm 0 {P_POINT}
+{staircase_source()}
 rinp cm inp 1
 rinn cm inn 1
 vmid mid 0 {TRIM_VDD / 2}
@@ -217,6 +289,8 @@ def main(arguments=None):
     parser.add_argument("--seed", type=int, default=0, help="mismatch sample for a run outside the sign-off tool (0: none)")
     parser.add_argument("--folder", default="build/trim", help="work folder for a run outside the sign-off tool")
     parser.add_argument("--curve", action="store_true", help="print the trimmed offset curve at 25 C and 3.3 V")
+    parser.add_argument("--sweep", choices=SWEEP_METHODS, default="staircase",
+                        help="common-mode sweep by one transient staircase or by separate operating points")
     options = parser.parse_args(arguments)
 
     if options.bench:
@@ -229,7 +303,7 @@ def main(arguments=None):
 
     start = time.process_time()
     try:
-        macro = Macro(header, netlist)
+        macro = Macro(header, netlist, method=options.sweep)
         p, n, middle, converged = trim(macro)
         figures, curves = characterise(macro, p.code, n.code)
     except (SimulationError, measure.MeasurementError) as error:

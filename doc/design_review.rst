@@ -4,7 +4,8 @@ Design review
 The plan was read by reviewers who had only the requirements and the plan. They worked
 concrete cases by hand from the kit's model cards and reported each fault with its failing
 case. The plan was fixed before any circuit was drawn. A second reading of the plan and the
-specification later added the last two rows. The table keeps the result. Rows, benches and
+specification later added rows 9 and 10. A reading of the landed schematics and benches, before
+the core was drawn, added rows 11 to 15. The table keeps the result. Rows, benches and
 figures are the ones named in ``signoff/colsa.toml`` and the specification's limits.
 
 .. list-table::
@@ -69,9 +70,10 @@ figures are the ones named in ``signoff/colsa.toml`` and the specification's lim
      - medium
      - One libngspice session a sample, codes set by ``alter`` on the code-pin sources, no reset.
        The time of one sample is recorded with the trim bench.
-     - CI wall time; ``sample_cpu_s`` printed by the ``trim`` bench. A sample takes about
-       6 minutes, because every operating point of the macro needs gmin stepping, so the budget
-       is missed and listed in ``signoff/pending``
+     - CI wall time; ``sample_cpu_s`` printed by the ``trim`` bench. Every operating point of
+       the macro needs gmin stepping, so the sweeps now run as transient staircases. A sample on
+       the extracted core still takes 91 to 110 s, so the budget is missed and listed in
+       ``signoff/pending``
    * - 8
      - With a 1 ms supply ramp and REF at VDD/2, OUT settles to 1 % of its final value only
        90 us after VDD crosses 90 %, whatever the circuit does.
@@ -97,5 +99,46 @@ figures are the ones named in ``signoff/colsa.toml`` and the specification's lim
      - medium
      - Once the core is drawn, its extracted netlist replaces the schematic in every bench of
        the macro, so the ``loop`` bench runs on it at every corner and all three common modes.
-     - ``loop`` bench (bandwidth, phase_margin); open until the core is drawn, listed in
-       ``signoff/pending``
+     - ``loop`` bench on the extracted core at every corner (bandwidth, phase_margin), and the
+       row phase_margin_extracted of ``signoff/colsa_core.toml``
+   * - 11
+     - A common-mode step judged at code 32 cannot see the DAC inputs, because both DACs' outputs
+       cancel there. With TP 63 and TN 0 a step of 0 V to VDD in 100 ns settles within 10 mV at
+       OUT only after 15 us at tt and 26 us at ss_cold, because each DAC mirror gate is slewed by
+       1 uA.
+     - high
+     - DAC mirror inputs that slew fast and settle without ringing. A step bench at code 32 and
+       at full scale both ways, judged against the settled output.
+     - ``step`` bench, project row cm_step_recovery, every corner; ``dacloop`` bench for each
+       follower loop alone (see ``signoff/pending`` while either is open)
+   * - 12
+     - Once the core is drawn every bench simulates its extraction. A fault patched only into the
+       schematic leaves the simulated netlist unchanged or breaks the layout match, and a layout
+       patch without a build step leaves the clean GDS in the copy.
+     - high
+     - A fault in the drawn core patches the layout script (and the schematic where the circuit
+       changes) and is built again with ``make build``.
+     - the layout fault ``tests/faults/npair_well_to_vss.patch`` in ``signoff/colsa_core.toml``
+       (caught by LVS)
+   * - 13
+     - Magic writes one device a stripe, so the extraction holds several times the schematic's
+       devices and every trim operating point costs in proportion. CI could reach an hour or more.
+     - medium
+     - Count the extraction's devices and time its operating points before the benches switch to
+       it. Sweep the trim bench's common mode by a transient staircase, checked against separate
+       operating points.
+     - design notes, sections Layout (Operating points on the extraction) and Measurement; CI
+       wall time; ``sample_cpu_s`` of the ``trim`` bench
+   * - 14
+     - colsa_core had ports VCP and VCN that connected to nothing inside it, a floating pin on the
+       drawn block.
+     - low
+     - VCP and VCN are internal to colsa_bias, which uses them for its own cascodes.
+     - LVS of ``signoff/colsa_core.toml``
+   * - 15
+     - The kit gives a fully-on nfet_g5v0d10v5 negative thermal noise, and the P-DAC switches and
+       code inverters are such devices in the noise bench, so its figure could read low.
+     - low
+     - The contribution of every device was printed at 10 kHz at tt, both common modes. Only the
+       idle bit-5 inverter NMOS read negative, by 7.8e-6 nV/rtHz at most.
+     - design notes, section Measurement (Negative noise of fully-on NMOS in the noise bench)

@@ -110,12 +110,21 @@ at every supply and temperature of the grid (2.7, 3.3, 3.6 V by -40, 25, 125 C),
 held, and once more untrimmed.
 
 The session sets ngspice's HSPICE compatibility mode, which the kit's models need and which the
-sign-off tool sets for its decks. Every operating point of the macro needs gmin stepping (its weak-
-inversion branches on the kit's 5 V models do not converge by plain Newton iteration; see Design
-notes, section Measurement), so one sample takes about 6 minutes of one core (359 s for tt, seed 3,
-run alone on 2026-12-25), against the plan's budget of one minute. The miss is listed in
-`signoff/pending`.
-The bench prints the time as `sample_cpu_s`.
+sign-off tool sets for its decks. Every operating point of the macro needs gmin stepping, because
+its weak-inversion branches on the kit's 5 V models do not converge by plain Newton iteration
+(Design notes, section Measurement). The search and the mid-supply check read separate operating
+points. Each sweep is one transient instead, in which the common mode climbs a staircase of 50 mV
+levels, each reached by a 1 ms ramp and held for 50 ms, so only its first operating point needs gmin
+stepping. Every level is read at half its hold and at its end, and a level whose offset moves by
+more than 1 uV between the two reads fails the run, as an ngspice error does. `--sweep points`
+sweeps by separate operating points instead, for comparison.
+
+The bench prints the time of a sample as `sample_cpu_s`. On the schematic, tt, seed 3 took 27 s of
+one core with the staircase against 196 s by separate operating points, with the same figures
+(standalone runs of 2026-12-25 at commit d774423). With the drawn core's extraction, `signoff sim`
+of `trim` at tt without mismatch took 91 s, and the same sample by separate operating points 793 s.
+The plan's budget is one minute, and the open item in `signoff/pending` stays until a sign-off run
+has timed the extracted core at every corner.
 
 ## Documents
 
