@@ -1,6 +1,6 @@
 CONFIG := signoff/colsa.toml
 PYTHON ?= python3
-BENCHES := trim gain loop swing iq noise function startup dac
+BENCHES := trim gain loop swing iq noise function startup dac step dacloop
 LEAVES := $(wildcard netlist/colsa_*.sp)
 CORE_GDS := build/gds/colsa_core.gds
 

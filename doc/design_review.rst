@@ -109,8 +109,9 @@ figures are the ones named in ``signoff/colsa.toml`` and the specification's lim
      - high
      - DAC mirror inputs that slew fast and settle without ringing. A step bench at code 32 and
        at full scale both ways, judged against the settled output.
-     - ``step`` bench, project row cm_step_recovery, every corner; ``dacloop`` bench for each
-       follower loop alone (see ``signoff/pending`` while either is open)
+     - ``step`` bench, project row cm_step_recovery, every corner, met on the schematic and
+       missed on the extracted core (open in ``signoff/pending``); ``dacloop`` bench, project rows
+       p_dac_loop_margin and n_dac_loop_margin (55 deg), every corner
    * - 12
      - Once the core is drawn every bench simulates its extraction. A fault patched only into the
        schematic leaves the simulated netlist unchanged or breaks the layout match, and a layout

@@ -4,16 +4,27 @@ from stack import Capacitors, Mos, draw
 def draw_inputs(canvas, x, y):
     """Low-voltage inputs of both DAC mirrors: followers, their bias and the loop capacitors."""
     items = [
-        Capacitors([("DP", "VSS", 20.0, 20.0), ("DN", "VSS", 20.0, 20.0)]),
-        # P-DAC INPUT
-        Mos("n", 2.0, 4.0, ["GDP", "VBN", "NTI", "DPS"], ["GDP", "GDP", "VSS", "DPS", "DPS"], "VSS"),
+        Capacitors([("DP", "VSS", 28.0, 28.0), ("DN", "VSS", 24.0, 24.0)]),
+        # SINKS ON THE HANDOVER CURRENT AND VBN, fingers of 4: XDPB2 and XDPC, then XDNB and XDNQ
+        Mos("n", 2.0, 4.0, ["GDP", "VBN", "VBN", "VBN", "NTI", "DPS"], ["GDP", "GDP", "VSS", "GDP", "VSS", "DPS", "DPS"],
+            "VSS"),
+        Mos("n", 2.0, 4.0, ["VSS"] + ["NTI"] * 6 + ["VSS"], ["VSS", "VSS", "DNL", "VSS", "NQ", "VSS", "NQ", "VSS", "VSS"],
+            "VSS"),
+        # NQ PULL-UP AND GATE LIFT next to the NQ sink, so NQ stays short
+        Mos("p", 4.0, 2.0, ["VBP"], ["VDD", "NQ"], "VDD", dummies=False),
+        Mos("n", 1.0, 4.0, ["NQ"], ["GDN", "VDD"], "GDN", isolated=True, dummies=False),
+        # FOLLOWERS IN ISOLATED P-WELLS ON THEIR SOURCES
+        Mos("n", 1.0, 20.0, ["DN"] * 4, ["GDN", "VDD", "GDN", "VDD", "GDN"], "GDN", isolated=True, dummies=False),
         Mos("n", 1.0, 4.0, ["DPS"], ["GDP", "VDD"], "GDP", isolated=True, dummies=False),
+        Mos("n", 1.0, 20.0, ["DN"] * 2, ["DNS", "VDD", "DNS"], "DNS", isolated=True, dummies=False),
+        # PMOS IN N-WELLS ON THEIR SOURCES
         Mos("p", 2.0, 1.0, ["DP"], ["DPS", "VSS"], "DPS", dummies=False),
-        # N-DAC INPUT
-        Mos("n", 2.0, 4.0, ["NTI"], ["VSS", "GDN"], "VSS", dummies=False),
-        Mos("n", 1.0, 20.0, ["DN"], ["GDN", "VDD"], "GDN", isolated=True, dummies=False),
+        Mos("p", 1.0, 16.0, ["DNL"], ["DNS", "DNL"], "DNS", dummies=False),
+        Mos("p", 1.0, 16.0, ["DNL"] * 2, ["GDN", "VSS", "GDN"], "GDN", dummies=False),
+        # VBP SOURCES
         Mos("p", 2.0, 8.0, ["VDD", "VBP", "DPS"], ["VDD", "VDD", "DPS", "DPS"], "VDD"),
         Mos("p", 10.0, 0.42, ["VBP"], ["VDD", "GDN"], "VDD", dummies=False),
     ]
     pins = ["DP", "DN", "GDP", "GDN", "NTI", "VBN", "VBP", "VDD", "VSS"]
-    return draw(canvas, x, y, items, pins)
+    # NQ switches the gate lift, so its strap runs between the two supplies, away from DNL
+    return draw(canvas, x, y, items, pins, first=["VSS", "NQ", "VDD"])

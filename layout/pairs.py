@@ -38,10 +38,14 @@ def draw(canvas, x, y):
     base = y + 1.0 + below(["NTI"])
     rows["mirror"] = mos_row(canvas, left, base, "n", 2.0, 13.0, mirror_gates, mirror_columns, "VSS", dummy_ends=True)
 
+    # SN BLEED: a few nA that hold SN low while the N pair is off
+    base = rows["mirror"].y2 + 0.8 + below(["VBN"])
+    rows["bleed"] = mos_row(canvas, left, base, "n", 20.0, 0.42, ["VBN"], ["VSS", "SN"], "VSS")
+
     # N PAIR AND N-DAC TAIL: isolated p-well on SN, one ring around both rows
     # 32 fingers of 17.25 a side; wider stripes would leave diffusion 15 um or more from a tap.
     n_gates, n_columns = pair_row(8, "SN", ("VIP", "FTO"), ("VIN", "FTM"))
-    ring_bottom = rows["mirror"].y2 + 1.0
+    ring_bottom = rows["bleed"].y2 + 1.0
     base = ring_bottom + RING + 0.5 + below(["VIP", "VIN"])
     rows["npair"] = mos_row(canvas, left, base, "n", 2.0, 17.25, n_gates, n_columns, "SN", dummy_ends=True)
     base = rows["npair"].y2 + 0.8 + below(["VIP", "VIN"])
@@ -74,7 +78,7 @@ def draw(canvas, x, y):
     right_end = max(row.x2 for row in rows.values()) + 1.5
     ring_x2 = outer[2]
     channel = max(right_end, ring_x2 + 1.0)
-    nets = ["VIP", "VIN", "FBO", "FBM", "FTO", "FTM", "DP", "DN", "NTI", "VSW", "VBP", "SP", "SN", "VDD", "VSS"]
+    nets = ["VIP", "VIN", "FBO", "FBM", "FTO", "FTM", "DP", "DN", "NTI", "VSW", "VBP", "VBN", "SP", "SN", "VDD", "VSS"]
     internal = {"SP", "SN"}
     positions = {net: channel + 0.6 + index * STRAP_PITCH for index, net in enumerate(nets)}
     for row in rows.values():

@@ -132,9 +132,10 @@ def capacitor_bank(canvas, x, y, item):
     return (x, y, right, top_edge), buses
 
 
-def draw(canvas, x, y, items, pin_nets, ring_net="VDD"):
+def draw(canvas, x, y, items, pin_nets, ring_net="VDD", first=()):
     """Draws items bottom up at x + LEFT, a strap channel to their right, and pins on the top
-    edge for pin_nets. Every net of the items gets a strap; straps of pin_nets reach the top."""
+    edge for pin_nets. Every net of the items gets a strap; straps of pin_nets reach the top.
+    The straps of the nets in first come first in the channel, in that order."""
     left = x + LEFT
     cursor = y + WELL_MARGIN + 0.6
     previous = None
@@ -160,7 +161,7 @@ def draw(canvas, x, y, items, pin_nets, ring_net="VDD"):
         previous = item.well
 
     # STRAP CHANNEL
-    nets = list(dict.fromkeys([bus.net for bus in buses] + [ring_net] * bool(rings)))
+    nets = list(dict.fromkeys(list(first) + [bus.net for bus in buses] + [ring_net] * bool(rings)))
     channel = max(outline[2] for outline in outlines) + RING + 1.0
     positions = {net: channel + 0.6 + index * STRAP_PITCH for index, net in enumerate(nets)}
     top = cursor + WELL_MARGIN

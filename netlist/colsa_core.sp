@@ -35,18 +35,21 @@ XNTO3 SN NTI VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=13 l=2 ad=3.77 as=3.77 pd=26
 XNTO4 SN NTI VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=13 l=2 ad=3.77 as=3.77 pd=26.58 ps=26.58
 XNTO5 SN NTI VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=13 l=2 ad=3.77 as=3.77 pd=26.58 ps=26.58
 XNTO6 SN NTI VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=13 l=2 ad=3.77 as=3.77 pd=26.58 ps=26.58
+* A bleed of a few nA holds SN low while the N pair is off. Left to leakage SN floats anywhere up to
+* the rail, and after a common-mode step the N-DAC input then has to pull DN back on XDNT's 0.1 uA.
+XSNB SN VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ about 10 nA, 0.05 % of the N tail, and L = 20 is the longest the kit models at this width
 
 * P-DAC TAIL AND LOW-VOLTAGE INPUT
-* Two followers (up by a PMOS Vsg, down by an NMOS Vgs) hold DP 0.15 to 0.45 V above VSS, because a diode input would sit at an NMOS Vgs and starve XDPT at low common mode.
+* Two followers (up by a PMOS Vsg, down by an NMOS Vgs) hold DP 0.2 to 0.5 V above VSS, because a diode input would sit at an NMOS Vgs and starve XDPT at low common mode.
 XDPT1 DP VIP SP SP sky130_fd_pr__pfet_g5v0d10v5 w=2.2 l=1 ad=0.638 as=0.638 pd=4.98 ps=4.98  $ 0.19 % of the P pair, 0.13 mV LSB
 XDPT2 DP VIN SP SP sky130_fd_pr__pfet_g5v0d10v5 w=2.2 l=1 ad=0.638 as=0.638 pd=4.98 ps=4.98
 XDPF1 VSS DP DPS DPS sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ narrow for a large Vsg
 XDPB1 DPS VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 1 uA
 XDPF2 VDD DPS GDP GDP sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XDPB2 GDP VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 1 uA
+XDPB2 GDP VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ 3 uA, slews the 9 pF of GDP at 0.3 V/us and keeps its pole well above the loop crossover
 * The handover current pulls DPS to VSS once the P pair is off, so GDP falls to VSS and the P-DAC fades fully. Without it GDP stops near 0.45 V and the units leak 13 % of their current at ff and 125 C.
 XDPC DPS NTI VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 1 uA at the full handover current, beats XDPB1
-XCDP DP VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20  $ dominant pole of the DP loop against the DAC gate load
+XCDP DP VSS sky130_fd_pr__cap_mim_m3_1 w=28 l=28  $ dominant pole, crossover below 200 kHz where the long mirror units add little phase
 XDPI1 DP GDP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ 8 input units, mirror gain 8
 XDPI2 DP GDP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XDPI3 DP GDP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -138,14 +141,21 @@ XSP5M FBM TP5 PD5 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.
 XSP5O FBO TP5B PD5 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * N-DAC TAIL AND LOW-VOLTAGE INPUT
-* The NMOS follower holds DN about 0.25 V below VDD so XDNT keeps its headroom when SN rides near the rail.
+* A class-AB follower holds DN about 0.25 V below VDD so XDNT keeps its headroom when SN rides near the rail. XDNF pulls GDN up, XDNP pulls it down from a copy of DN shifted by XDNS and XDNL, so the 12 pF of GDN moves its 1 V at the handover within a few hundred ns on a few uA of idle current.
 XDNT1 DN VIP SN SN sky130_fd_pr__nfet_g5v0d10v5 w=2.2 l=2 ad=0.638 as=0.638 pd=4.98 ps=4.98  $ 0.4 % of the N pair, 0.11 mV LSB
 XDNT2 DN VIN SN SN sky130_fd_pr__nfet_g5v0d10v5 w=2.2 l=2 ad=0.638 as=0.638 pd=4.98 ps=4.98
-XDNF VDD DN GDN GDN sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* The follower bias is a copy of the handover current and a weak pull-up lifts GDN to VDD once the N pair is off, so the N-DAC fades fully.
-XDNB GDN NTI VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 1 uA at the full handover current
+XDNF VDD DN GDN GDN sky130_fd_pr__nfet_g5v0d10v5 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58  $ wide, so GDN follows a fast DN with little extra Vgs
+XDNS VDD DN DNS DNS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ half of XDNF
+XDNL DNL DNL DNS DNS sky130_fd_pr__pfet_g5v0d10v5 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ half of XDNP, so XDNF and XDNP idle at about twice the shifter current
+* The shifter runs on a copy of the handover current, so the class-AB pair shuts off with the N pair, XDNU lifts GDN close to VDD and the N-DAC fades fully.
+XDNB DNL NTI VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 2 uA at the full handover current
+XDNP VSS DNL GDN GDN sky130_fd_pr__pfet_g5v0d10v5 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ hundreds of uA while GDN slews down
 XDNU GDN VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ 10 nA
-XCDN DN VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20  $ dominant pole of the DN loop against the DAC gate load
+* Once the handover current is gone NQ rises and XDNV lifts GDN by some 0.2 V within a microsecond. A slow ramp of GDN would couple through the gates of the units into FTO and FTM for several microseconds.
+XDNQ NQ NTI VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ 4 uA at the full handover current
+XDNR NQ VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ about 0.4 uA, so NQ stays low until the N pair carries less than a tenth of the tail, and moves within a few hundred ns against the NQ wiring
+XDNV VDD NQ GDN GDN sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ a few uA while GDN is low, none once it nears VDD
+XCDN DN VSS sky130_fd_pr__cap_mim_m3_1 w=24 l=24  $ dominant pole, low enough for the long mirror units at ff_hot and fast enough at ss_cold
 XDNI1 DN GDN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 8 input units, mirror gain 8
 XDNI2 DN GDN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XDNI3 DN GDN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58

@@ -45,6 +45,39 @@ trimmed offset stays flat. The trim codes are pins, set at wafer sort by the tri
 The top subcircuit is `colsa INP INN REF OUT TP5 TP4 TP3 TP2 TP1 TP0 TN5 TN4 TN3 TN2 TN1 TN0 VDD VSS`.
 Trim codes are offset binary with 32 at the centre. Raising either code lowers the offset at the pins.
 
+## Layout
+
+colsa_core is drawn. `layout/colsa_core.py` draws it with `klayout.db` into
+`build/gds/colsa_core.gds` (`make build`), and every bench of `signoff/colsa.toml` simulates its
+extraction. The other blocks stay schematics with estimated wire loads.
+
+![Drawn core](doc/colsa_core_layout.png)
+
+The core is six blocks side by side under one routing channel. Each block is a stack of device rows
+with a strap channel of met3 at its right, and brings every net that leaves it to its top edge. The
+channel above runs one met4 trunk for each net, with met3 risers onto the blocks' pins, and carries
+the port labels.
+
+| Block | File | Contents |
+|---|---|---|
+| Input pairs | `layout/pairs.py` | P pair and P-DAC tail device in an n-well on SP, N pair and N-DAC tail device in an isolated p-well on SN, each pair interleaved A B B A by finger pairs with dummies; handover switch, tail source, handover mirror, SN bleed |
+| DAC inputs | `layout/inputs.py` | Followers of both DAC mirror inputs, their sinks and gate lift, the two loop capacitors |
+| DAC arrays | `layout/dac.py` | Both unit arrays in common centroid inside a ring of dummies, the steering switches and code inverters beside each |
+| Bottom cascode | `layout/cascode.py` | Bottom mirror and bottom cascodes in A B B A rows, their gate bias, the floating replica's lower half |
+| Top cascode | `layout/cascode.py` | Top sources, top cascodes and their replica in A B B A rows, the floating replica's upper half |
+| Resistors | `layout/cascode.py` | Degeneration and cascode-gate resistors as chains of straight res_high_po bars |
+
+`layout/devices.py` holds the device functions (rows of MOS fingers with their buses and taps, the
+isolated-well ring, res_high_po, cap_mim_m3_1) and `layout/stack.py` the row stacking. Every row has
+a body tap above and below it, so no diffusion lies 15 um or more from a tap, and no stripe is wider
+than 20 um. `doc/render_layout.py` draws the picture above from the GDS.
+
+`signoff/colsa_core.toml` is the core's own configuration, of kind analog. It runs DRC (KLayout and
+Magic), LVS against `netlist/colsa_core.sp`, the extraction, and the `loop` bench on the extracted
+core at the three corners (row phase_margin_extracted). Its planted fault,
+`tests/faults/npair_well_to_vss.patch`, straps the N pair's p-well tap to VSS in a copy of the layout
+script, and LVS must catch it.
+
 ## Results
 
 All figures are from the schematic netlists (no layout is drawn yet), from the
@@ -86,7 +119,8 @@ drawn they are measured with its schematic, and the item stays open in `signoff/
     make          # builds and runs the whole sign-off
     make test     # runs the tests of the project's own measurements and trim procedure
 
-`make BENCH` (trim, gain, loop, swing, iq, noise, function, startup, dac) runs one bench at tt.
+`make BENCH` (trim, gain, loop, swing, iq, noise, function, startup, dac, step, dacloop) runs one
+bench at tt.
 `python3 -m colsa.trim --process tt --seed 3 --curve` trims one mismatch sample outside the sign-off
 and prints its codes, figures and offset curve.
 
@@ -96,7 +130,7 @@ and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that fai
 `signoff/pending`, the one list of open items, which CI prints.
 
 CI (`.ci/run`) installs the Python packages in `requirements.txt`, builds, runs the tests and the
-whole sign-off, and fails on SIGNOFF FAIL or ERROR.
+whole sign-off on every configuration in `signoff/`, and fails on SIGNOFF FAIL or ERROR of any.
 
 ## Trim procedure
 
