@@ -10,19 +10,19 @@ def paired(kind, length, width, fingers, gate, source, drain, body):
     return Mos(kind, length, width, gates, columns, body)
 
 
+def abba(kind, length, width, fingers, gate, a, b, body):
+    """Rows A B B A of a matched pair, each a (source, drain) device of the same gate."""
+    first, second = (paired(kind, length, width, fingers, gate, *side, body) for side in (a, b))
+    return [first, second, second, first]
+
+
 def draw_bottom(canvas, x, y):
     """Bottom mirror, bottom cascodes, their bias and the floating replica's lower half."""
     items = [
         # BOTTOM MIRROR: rows A B B A, 6 fingers of 20 a device
-        paired("n", 3.0, 20.0, 6, "XN", "SBM", "FBM", "VSS"),
-        paired("n", 3.0, 20.0, 6, "XN", "SBO", "FBO", "VSS"),
-        paired("n", 3.0, 20.0, 6, "XN", "SBO", "FBO", "VSS"),
-        paired("n", 3.0, 20.0, 6, "XN", "SBM", "FBM", "VSS"),
+        *abba("n", 3.0, 20.0, 6, "XN", ("SBM", "FBM"), ("SBO", "FBO"), "VSS"),
         # BOTTOM CASCODES: rows A B B A, 3 fingers of 14 a device
-        paired("n", 1.0, 14.0, 3, "VCNL", "FBM", "XN", "VSS"),
-        paired("n", 1.0, 14.0, 3, "VCNL", "FBO", "GN", "VSS"),
-        paired("n", 1.0, 14.0, 3, "VCNL", "FBO", "GN", "VSS"),
-        paired("n", 1.0, 14.0, 3, "VCNL", "FBM", "XN", "VSS"),
+        *abba("n", 1.0, 14.0, 3, "VCNL", ("FBM", "XN"), ("FBO", "GN"), "VSS"),
         # VBN SINKS: XTR, XCPR and XFPB, two fingers of 4 each
         Mos("n", 2.0, 4.0, ["VSS"] + ["VBN"] * 6 + ["VSS"],
             ["VSS", "VSS", "VTG", "VSS", "VCPL", "VSS", "VFP", "VSS", "VSS"], "VSS"),
@@ -47,17 +47,11 @@ def draw_top(canvas, x, y):
         Mos("p", 1.0, 16.0, ["VCPL"], ["SCP", "VCPL"], "VDD", dummies=False),
         Mos("p", 0.5, 1.28, ["FPS"], ["VDD", "FPS"], "VDD", dummies=False),
         # TOP CASCODES: rows A B B A, 4 fingers of 14 a device
-        paired("p", 1.0, 14.0, 4, "VCPL", "FTM", "XP", "VDD"),
-        paired("p", 1.0, 14.0, 4, "VCPL", "FTO", "GP", "VDD"),
-        paired("p", 1.0, 14.0, 4, "VCPL", "FTO", "GP", "VDD"),
-        paired("p", 1.0, 14.0, 4, "VCPL", "FTM", "XP", "VDD"),
+        *abba("p", 1.0, 14.0, 4, "VCPL", ("FTM", "XP"), ("FTO", "GP"), "VDD"),
         # TOP SOURCE REPLICA: 3 fingers of 16
         paired("p", 4.0, 16.0, 3, "VTG", "STD", "VTG", "VDD"),
         # TOP SOURCES: rows A B B A, 10 fingers of 16.8 a device
-        paired("p", 4.0, 16.8, 10, "VTG", "STM", "FTM", "VDD"),
-        paired("p", 4.0, 16.8, 10, "VTG", "STO", "FTO", "VDD"),
-        paired("p", 4.0, 16.8, 10, "VTG", "STO", "FTO", "VDD"),
-        paired("p", 4.0, 16.8, 10, "VTG", "STM", "FTM", "VDD"),
+        *abba("p", 4.0, 16.8, 10, "VTG", ("STM", "FTM"), ("STO", "FTO"), "VDD"),
     ]
     pins = ["FTM", "FTO", "GP", "VBP", "VDD", "VCNL", "VCPL", "VTG", "VFN", "FPS", "XP", "SCP", "STD", "STM", "STO"]
     return draw(canvas, x, y, items, pins)
