@@ -148,7 +148,7 @@ sign-off tool sets for its decks. Every operating point of the macro needs gmin 
 its weak-inversion branches on the kit's 5 V models do not converge by plain Newton iteration
 (Design notes, section Measurement). The search and the mid-supply check read separate operating
 points. Each sweep is one transient instead, in which the common mode climbs a staircase of 50 mV
-levels, each reached by a 1 ms ramp and held for 100 ms, so only its first operating point needs gmin
+levels, each reached by a 1 ms ramp and held for 400 ms, so only its first operating point needs gmin
 stepping. Every level is read at half its hold and at its end, and a level whose offset moves by
 more than 1 uV between the two reads fails the run, as an ngspice error does. `--sweep points`
 sweeps by separate operating points instead, for comparison.
