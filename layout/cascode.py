@@ -60,7 +60,7 @@ def draw_top(canvas, x, y):
 def draw_resistors(canvas, x, y):
     """Degeneration and cascode-gate resistors, each as a chain of straight bars."""
     items = [
-        Resistors(0.69, [("VSS", "SCN", [77.4] * 5), ("VDD", "SCP", [94.0] * 3),
+        Resistors(0.69, [("VSS", "SCN", [60.0] * 5), ("VDD", "SCP", [94.0] * 3),
                          ("VDD", "STD", [41.67, 41.67, 41.66])]),
         Resistors(2.85, [("VSS", "SBM", [86.0]), ("VSS", "SBO", [86.0]), ("VDD", "STM", [75.0]),
                          ("VDD", "STO", [75.0])]),

@@ -304,7 +304,7 @@ XFNB VFN VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=2 ad=4.64 as=4.64 pd=32
 * BOTTOM CASCODES
 XCNR VCNL VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ 2 uA reference
 XCND VCNL VCNL SCN VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XRCN SCN VSS VSS sky130_fd_pr__res_high_po w=0.69 l=387  $ 185 kOhm, 0.37 V
+XRCN SCN VSS VSS sky130_fd_pr__res_high_po w=0.69 l=300  $ 143 kOhm, 0.29 V, so the P pair keeps its drain headroom at a common mode of 0 V when hot
 XCNM XN VCNL FBM VSS sky130_fd_pr__nfet_g5v0d10v5 w=84 l=1 ad=24.36 as=24.36 pd=168.58 ps=168.58  $ density of XCND at 21 uA
 XCNO GN VCNL FBO VSS sky130_fd_pr__nfet_g5v0d10v5 w=84 l=1 ad=24.36 as=24.36 pd=168.58 ps=168.58
 
