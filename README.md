@@ -80,39 +80,48 @@ script, and LVS must catch it.
 
 ## Results
 
-All figures are from the schematic netlists (no layout is drawn yet), from the
-`signoff run signoff/colsa.toml` of the CI run on 2026-12-25 at commit c70b13b, at the three
-corners of the specification's limits (tt 3.3 V 25 C; ss_cold ss 2.7 V -40 C with high passives;
-ff_hot ff 3.6 V 125 C with low passives), with 12 mismatch samples a corner for the trim rows.
-Worst values over corners, common modes and samples are given. In that run a trim sample took
-333 to 401 s of one core.
+The figures below come from the CI run of 2026-12-25 at commit ecac66f (a clean clone with an empty
+HOME, `.ci/run`, 25 min 41 s on 8 cores), at the three corners of the specification's limits (tt
+3.3 V 25 C; ss_cold ss 2.7 V -40 C with high passives; ff_hot ff 3.6 V 125 C with low passives), with
+12 mismatch samples a corner for the trim rows. Every bench simulates the extracted core (Magic,
+capacitance only) with the schematics of the bias block, the output stage and the network, which
+keep their estimated wire loads. The sign-off tool's status column reads "met on the schematic"
+because those three blocks are schematics. Worst values over corners, common modes and samples
+are given. A trim sample took 115 to 194 s of one core.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| offset_trimmed | 0.5 mV | 0.124 mV | ff_hot sample 9 |
-| offset_held | 2.0 mV | 0.859 mV | ff_hot sample 8 |
-| offset_held_stretch (stretch) | 1.0 mV | 0.859 mV | ff_hot sample 8 |
-| handover_step | 0.3 mV | 0.159 mV | ff_hot sample 9 |
+| offset_trimmed | 0.5 mV | 0.126 mV | ff_hot sample 10 |
+| offset_held | 2.0 mV | 0.330 mV | tt sample 1 |
+| offset_held_stretch (stretch) | 1.0 mV | 0.330 mV | tt sample 1 |
+| handover_step | 0.3 mV | 0.214 mV | tt sample 9 |
 | trim_converged | 1 | 1 in all 36 samples | |
-| offset_untrimmed (printed) | | 1.572 mV | ss_cold sample 4 |
-| gain_error | 1 % | 0.221 % | ff_hot |
-| bandwidth | 250 kHz | 419 kHz | ss_cold |
-| phase_margin | 60 deg | 63.8 deg | ff_hot, common mode high, 20 pF |
+| offset_untrimmed (printed) | | 1.335 mV | ss_cold sample 4 |
+| gain_error | 1 % | 0.130 % | ff_hot |
+| bandwidth | 250 kHz | 384 kHz | ss_cold |
+| phase_margin | 60 deg | 63.9 deg | ff_hot |
 | swing_low | 0.1 V | 0.036 V | ff_hot |
 | swing_high | 0.1 V | 0.045 V | ff_hot |
-| supply_current (tt only) | 400 uA | 171 uA | tt |
-| noise (stretch) | 35 nV/rtHz | 29.9 nV/rtHz | ff_hot, common mode high |
-| function_typical | 1 % | 0.022 % | tt |
-| function_corners | 1 % | 0.215 % | ff_hot |
-| startup | 50 us | 28.0 us | ss_cold |
+| supply_current (tt only) | 400 uA | 181 uA | tt |
+| noise (stretch) | 35 nV/rtHz | 29.8 nV/rtHz | ff_hot |
+| function_typical | 1 % | 0.045 % | tt |
+| function_corners | 1 % | 0.132 % | ff_hot |
+| startup | 50 us | 3.5 us | tt |
 | n_dac_headroom (project row) | 5 % | 1.74 % | ss_cold |
-| p_dac_headroom (project row) | 5 % | 2.40 % | ff_hot |
+| p_dac_headroom (project row) | 5 % | 1.58 % | ff_hot |
+| cm_step_recovery (project row) | 0.5 mV | 0.690 mV, missed | tt |
+| p_dac_loop_margin (project row) | 55 deg | 68.3 deg | ss_cold |
+| n_dac_loop_margin (project row) | 55 deg | 67.4 deg | ff_hot |
 | model_agreement | 0.2 mV | not built yet | |
 | trim_yield (stretch) | 99 % | not built yet | |
-| core_area (printed) | | not drawn yet | |
+| core_area (printed) | | 318,514 um2 | bounding box of the drawn core |
 
-The specification asks for bandwidth and phase margin with the extracted core. Until the core is
-drawn they are measured with its schematic, and the item stays open in `signoff/pending`.
+The core's own configuration, `signoff/colsa_core.toml`, ended SIGNOFF PASS in the same run: DRC
+clean in KLayout and Magic, LVS matched, its planted layout fault caught, and the row
+phase_margin_extracted met with 63.9 deg at ff_hot. The models configuration ended SIGNOFF OPEN,
+with cm_step_recovery and model_agreement open in `signoff/pending`. In that run ngspice found one
+operating point of the `swing` bench only by its transient fallback, which the sign-off tool
+reports as a note and which was not looked into further.
 
 ## Use
 
