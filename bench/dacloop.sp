@@ -56,77 +56,46 @@ ac dec 20 1k 100meg
 
 * PHASE MARGIN AT THE CROSSOVER
 * A loop without a crossover, one whose phase was never found, or one that feeds back with the
-* wrong sign at low frequency reports -180 deg.
-let z11 = ac1.v(xptrim.xdut.xop.xcore.dp)
-let z21 = ac1.v(xptrim.xdut.xop.xcore.gdp)
-let z12 = ac2.v(xptrim.xdut.xop.xcore.dp)
-let z22 = ac2.v(xptrim.xdut.xop.xcore.gdp)
-let loopgain = -z12*z21/(z11*z22)
-let loopdb = db(loopgain)
-let loopphase = 180/pi*cph(loopgain)
-let unity_ptrim = -1
-let phase_ptrim = -360
-meas ac unity_ptrim when loopdb=0 fall=1
-meas ac phase_ptrim find loopphase when loopdb=0 fall=1
-let dc_db = loopdb[0]
-let p_pm_deg = 180 + phase_ptrim
-if abs(loopphase[0]) > 90
-  let p_pm_deg = -180
+* wrong sign at low frequency reports -180 deg. Each case starts from impossible values, so a
+* measure that finds nothing cannot keep the previous case's figure.
+foreach case ptrim prail
+  let z11 = ac1.v(x{$case}.xdut.xop.xcore.dp)
+  let z21 = ac1.v(x{$case}.xdut.xop.xcore.gdp)
+  let z12 = ac2.v(x{$case}.xdut.xop.xcore.dp)
+  let z22 = ac2.v(x{$case}.xdut.xop.xcore.gdp)
+  let loopgain = -z12*z21/(z11*z22)
+  let loopdb = db(loopgain)
+  let loopphase = 180/pi*cph(loopgain)
+  let unity_hz = -1
+  let phase_deg = -360
+  meas ac unity_hz when loopdb=0 fall=1
+  meas ac phase_deg find loopphase when loopdb=0 fall=1
+  let dc_db = loopdb[0]
+  let p_pm_deg = 180 + phase_deg
+  if abs(loopphase[0]) > 90
+    let p_pm_deg = -180
+  end
+  print dc_db p_pm_deg
 end
-print dc_db p_pm_deg
 
-let z11 = ac1.v(xprail.xdut.xop.xcore.dp)
-let z21 = ac1.v(xprail.xdut.xop.xcore.gdp)
-let z12 = ac2.v(xprail.xdut.xop.xcore.dp)
-let z22 = ac2.v(xprail.xdut.xop.xcore.gdp)
-let loopgain = -z12*z21/(z11*z22)
-let loopdb = db(loopgain)
-let loopphase = 180/pi*cph(loopgain)
-let unity_prail = -1
-let phase_prail = -360
-meas ac unity_prail when loopdb=0 fall=1
-meas ac phase_prail find loopphase when loopdb=0 fall=1
-let dc_db = loopdb[0]
-let p_pm_deg = 180 + phase_prail
-if abs(loopphase[0]) > 90
-  let p_pm_deg = -180
+foreach case ntrim nrail
+  let z11 = ac1.v(x{$case}.xdut.xop.xcore.dn)
+  let z21 = ac1.v(x{$case}.xdut.xop.xcore.gdn)
+  let z12 = ac2.v(x{$case}.xdut.xop.xcore.dn)
+  let z22 = ac2.v(x{$case}.xdut.xop.xcore.gdn)
+  let loopgain = -z12*z21/(z11*z22)
+  let loopdb = db(loopgain)
+  let loopphase = 180/pi*cph(loopgain)
+  let unity_hz = -1
+  let phase_deg = -360
+  meas ac unity_hz when loopdb=0 fall=1
+  meas ac phase_deg find loopphase when loopdb=0 fall=1
+  let dc_db = loopdb[0]
+  let n_pm_deg = 180 + phase_deg
+  if abs(loopphase[0]) > 90
+    let n_pm_deg = -180
+  end
+  print dc_db n_pm_deg
 end
-print dc_db p_pm_deg
-
-let z11 = ac1.v(xntrim.xdut.xop.xcore.dn)
-let z21 = ac1.v(xntrim.xdut.xop.xcore.gdn)
-let z12 = ac2.v(xntrim.xdut.xop.xcore.dn)
-let z22 = ac2.v(xntrim.xdut.xop.xcore.gdn)
-let loopgain = -z12*z21/(z11*z22)
-let loopdb = db(loopgain)
-let loopphase = 180/pi*cph(loopgain)
-let unity_ntrim = -1
-let phase_ntrim = -360
-meas ac unity_ntrim when loopdb=0 fall=1
-meas ac phase_ntrim find loopphase when loopdb=0 fall=1
-let dc_db = loopdb[0]
-let n_pm_deg = 180 + phase_ntrim
-if abs(loopphase[0]) > 90
-  let n_pm_deg = -180
-end
-print dc_db n_pm_deg
-
-let z11 = ac1.v(xnrail.xdut.xop.xcore.dn)
-let z21 = ac1.v(xnrail.xdut.xop.xcore.gdn)
-let z12 = ac2.v(xnrail.xdut.xop.xcore.dn)
-let z22 = ac2.v(xnrail.xdut.xop.xcore.gdn)
-let loopgain = -z12*z21/(z11*z22)
-let loopdb = db(loopgain)
-let loopphase = 180/pi*cph(loopgain)
-let unity_nrail = -1
-let phase_nrail = -360
-meas ac unity_nrail when loopdb=0 fall=1
-meas ac phase_nrail find loopphase when loopdb=0 fall=1
-let dc_db = loopdb[0]
-let n_pm_deg = 180 + phase_nrail
-if abs(loopphase[0]) > 90
-  let n_pm_deg = -180
-end
-print dc_db n_pm_deg
 .endc
 .end

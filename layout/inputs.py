@@ -10,9 +10,10 @@ def draw_inputs(canvas, x, y):
             "VSS"),
         Mos("n", 2.0, 4.0, ["VSS"] + ["NTI"] * 6 + ["VSS"], ["VSS", "VSS", "DNL", "VSS", "NQ", "VSS", "NQ", "VSS", "VSS"],
             "VSS"),
-        # NQ PULL-UP AND GATE LIFT next to the NQ sink, so NQ stays short
+        # NQ PULL-UP, GATE LIFT AND DN LIFT next to the NQ sink, so NQ stays short
         Mos("p", 4.0, 2.0, ["VBP"], ["VDD", "NQ"], "VDD", dummies=False),
         Mos("n", 1.0, 4.0, ["NQ"], ["GDN", "VDD"], "GDN", isolated=True, dummies=False),
+        Mos("n", 1.0, 1.0, ["NQ"], ["DN", "VDD"], "DN", isolated=True, dummies=False),
         # FOLLOWERS IN ISOLATED P-WELLS ON THEIR SOURCES
         Mos("n", 1.0, 20.0, ["DN"] * 4, ["GDN", "VDD", "GDN", "VDD", "GDN"], "GDN", isolated=True, dummies=False),
         Mos("n", 1.0, 4.0, ["DPS"], ["GDP", "VDD"], "GDP", isolated=True, dummies=False),

@@ -155,6 +155,9 @@ XDNU GDN VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=10 ad=0.1218 as=0.121
 XDNQ NQ NTI VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ 4 uA at the full handover current
 XDNR NQ VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ about 0.4 uA, so NQ stays low until the N pair carries less than a tenth of the tail, and moves within a few hundred ns against the NQ wiring
 XDNV VDD NQ GDN GDN sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ a few uA while GDN is low, none once it nears VDD
+* XDNW holds DN near its working level while the N pair is off. Left to leakage DN sat 0.5 V low at tt, and at the next
+* rising edge of the common mode the follower drove GDN far down, DN overshot and came back only on XDNT's 0.1 uA.
+XDNW VDD NQ DN DN sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ lifts DN to NQ less a leakage Vgs, off once the N pair carries a tenth of the tail
 XCDN DN VSS sky130_fd_pr__cap_mim_m3_1 w=24 l=24  $ dominant pole, low enough for the long mirror units at ff_hot and fast enough at ss_cold
 XDNI1 DN GDN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 8 input units, mirror gain 8
 XDNI2 DN GDN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58
