@@ -105,6 +105,7 @@ foreach case caplow caphandover caphigh rclow rchandover rchigh
   let loopgain = (tv*ti - 1)/(tv + ti + 2)
   let loopdb = db(loopgain)
   let loopphase = 180/pi*cph(loopgain)
+  wrdata loop_{$case}.data loopdb loopphase
   meas ac unity_$case when loopdb=0 fall=1
   meas ac phase_$case find loopphase when loopdb=0 fall=1
   let pm_deg = 180 + phase_$case

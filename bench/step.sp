@@ -24,6 +24,7 @@ Xnfull sense low outnfull mid 0 0 high high vdd fixture
 .control
 save v(outmid) v(outpfull) v(outnfull)
 tran 10n 82u 0 20n
+wrdata step.data v(outmid) v(outpfull) v(outnfull)
 
 * DEVIATION FROM THE SETTLED VALUE, INPUT-REFERRED
 * Each edge is judged from 3 us after it starts to the end of its plateau, against the value at

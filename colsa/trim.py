@@ -47,6 +47,7 @@ SETTLE_LIMIT = 1e-6       # V input-referred from the settling read to the last,
 FOLLOW_LIMIT = 1e-6       # V, largest error of the common mode against its level
 LEVELS = int(round(max(SUPPLIES) / SWEEP_STEP)) + 1
 SWEEP_METHODS = ("staircase", "points")
+CURVES_FILE = "offset_curves.csv"   # in the work folder
 
 
 @dataclasses.dataclass
@@ -282,6 +283,19 @@ def standalone_netlist(folder):
     return path
 
 
+def write_curves(path, curves, tp, tn):
+    """Every offset curve of a sample, one row per common-mode level, in mV."""
+    rows = ["curve,temp_c,vdd_v,tp_code,tn_code,vcm_v,offset_mv"]
+    for key, (common_mode, offset) in curves.items():
+        if key == "untrimmed":
+            name, (celsius, vdd), codes = "untrimmed", (TRIM_TEMP, TRIM_VDD), (CENTRE, CENTRE)
+        else:
+            name, (celsius, vdd), codes = "trimmed", key, (tp, tn)
+        rows += [f"{name},{celsius:g},{vdd:g},{codes[0]},{codes[1]},{volts:.3f},{1e3 * value:.6f}"
+                 for volts, value in zip(common_mode, offset)]
+    pathlib.Path(path).write_text("\n".join(rows) + "\n")
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(description="Trim the COLSA input pairs and print the offset figures.")
     parser.add_argument("--bench", action="store_true", help="run as the sign-off command bench ($SIGNOFF_HEADER, $SIGNOFF_NETLIST)")
@@ -295,7 +309,8 @@ def main(arguments=None):
 
     if options.bench:
         header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        os.chdir(os.environ["SIGNOFF_DIR"])
+        folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+        os.chdir(folder)
     else:
         folder = pathlib.Path(options.folder)
         folder.mkdir(parents=True, exist_ok=True)
@@ -309,6 +324,7 @@ def main(arguments=None):
     except (SimulationError, measure.MeasurementError) as error:
         print(f"trim failed: {error}", file=sys.stderr)
         return 1
+    write_curves(folder / CURVES_FILE, curves, p.code, n.code)
 
     print(f"tp_code = {p.code}")
     print(f"tn_code = {n.code}")

@@ -5,7 +5,7 @@ The plan was read by reviewers who had only the requirements and the plan. They 
 concrete cases by hand from the kit's model cards and reported each fault with its failing
 case. The plan was fixed before any circuit was drawn. A second reading of the plan and the
 specification later added rows 9 and 10. A reading of the landed schematics and benches, before
-the core was drawn, added rows 11 to 15. The table keeps the result. Rows, benches and
+the core was drawn, added rows 11 to 17. The table keeps the result. Rows, benches and
 figures are the ones named in ``signoff/colsa.toml`` and the specification's limits.
 
 .. list-table::
@@ -49,7 +49,7 @@ figures are the ones named in ``signoff/colsa.toml`` and the specification's lim
      - medium
      - The N pair and its DAC tail device sit in an isolated p-well tied to SN, the P pair and
        its DAC tail device in an n-well tied to SP.
-     - handover_step; model_agreement (not built yet)
+     - handover_step; model_agreement (``model`` bench)
    * - 5
      - The kit models all MOS mismatch as threshold shifts, which do not scale with temperature,
        while the weak-inversion correction is PTAT. The trimmed offset drifts by about 0.35 of
@@ -109,9 +109,10 @@ figures are the ones named in ``signoff/colsa.toml`` and the specification's lim
      - high
      - DAC mirror inputs that slew fast and settle without ringing. A step bench at code 32 and
        at full scale both ways, judged against the settled output.
-     - ``step`` bench, project row cm_step_recovery, every corner, met on the schematic and
-       missed on the extracted core (open in ``signoff/pending``); ``dacloop`` bench, project rows
-       p_dac_loop_margin and n_dac_loop_margin (55 deg), every corner
+     - ``step`` bench, project row cm_step_recovery, every corner on the extracted core; the
+       crossing of ff, 125 C and 3.6 V with high passives misses it and is open in
+       ``signoff/pending``; ``dacloop`` bench, project rows p_dac_loop_margin and
+       n_dac_loop_margin (55 deg), every corner
    * - 12
      - Once the core is drawn every bench simulates its extraction. A fault patched only into the
        schematic leaves the simulated netlist unchanged or breaks the layout match, and a layout
@@ -120,7 +121,10 @@ figures are the ones named in ``signoff/colsa.toml`` and the specification's lim
      - A fault in the drawn core patches the layout script (and the schematic where the circuit
        changes) and is built again with ``make build``.
      - the layout fault ``tests/faults/npair_well_to_vss.patch`` in ``signoff/colsa_core.toml``
-       (caught by LVS)
+       (caught by LVS); the circuit fault ``tests/faults/ndac_msb_short.patch`` in
+       ``signoff/colsa.toml``, which draws the N-DAC's MSB segment with 30 units in both the
+       schematic and the layout script, is built again, and is caught by the model's DNL (project
+       row n_dac_dnl; 2.05 LSB at tt on the patched copy, ``signoff sim`` of ``model``)
    * - 13
      - Magic writes one device a stripe, so the extraction holds several times the schematic's
        devices and every trim operating point costs in proportion. CI could reach an hour or more.
@@ -143,3 +147,21 @@ figures are the ones named in ``signoff/colsa.toml`` and the specification's lim
      - The contribution of every device was printed at 10 kHz at tt, both common modes. Only the
        idle bit-5 inverter NMOS read negative, by 7.8e-6 nV/rtHz at most.
      - design notes, section Measurement (Negative noise of fully-on NMOS in the noise bench)
+   * - 16
+     - A nulling resistor swapped with its Miller capacitor moves the phase margin by under 0.1
+       degree, since the zero sits near 100 MHz, so such a planted fault would not be caught.
+     - high
+     - The planted loop fault enters one Miller capacitor at half its area.
+     - the circuit fault ``tests/faults/miller_half.patch`` in ``signoff/colsa.toml``, caught by
+       phase_margin (56.0 deg at ff_hot on the patched copy, ``signoff sim`` of ``loop``)
+   * - 17
+     - A yield bench cannot see the trim bench's samples, a sigma from 3 to 12 samples is 21 to
+       50 % uncertain, independent draws lose the terms that several parameters share (a DAC tail
+       device's mismatch scales all six segments by over 10 %), and 500 draws cannot tell 99.5 %
+       from 98.5 %.
+     - medium
+     - Spreads from the schematic core's operating point and the kit's matching coefficients,
+       with the devices found by their nets. The folding sources and each DAC's tail device and
+       mirror input are drawn once a sample. The yield is printed with its failures, the samples
+       that did not converge and its 95 % Clopper-Pearson interval.
+     - ``yield`` bench at every corner (trim_yield, a stretch row); ``tests/test_trim_yield.py``

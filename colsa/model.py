@@ -1,0 +1,298 @@
+import argparse
+import os
+import pathlib
+import sys
+import time
+import tomllib
+
+import numpy
+
+from . import measure, trim
+from .model_measure import (BITS, CENTRE, CODES, SEGMENT_CODES, bandwidth, dac_offset, dnl, fit_pairs,
+                            largest_difference, logistic, logistic_fit, network, segments, share)
+from .ngspice import Session, SimulationError
+
+ROOT = trim.ROOT
+
+# COMPARISON
+POINTS = 21
+SUBSTEPS = 3              # staircase levels from one comparison point to the next
+NODES = {"inp": "inp", "inn": "inn", "ref": "ref", "out": "out", "vip": "xdut.vip", "vin": "xdut.vin"}
+NAME = "colsa_model"
+
+# LOOP AND SWING
+FREQUENCIES = "dec 20 10k 20meg"
+OVERDRIVE = 0.5           # V by which REF passes each rail for the swing reads
+
+
+def staircase_levels(vdd):
+    """Common-mode levels from 0 to VDD, every SUBSTEPS-th of them a comparison point."""
+    return numpy.round(numpy.linspace(0.0, vdd, (POINTS - 1) * SUBSTEPS + 1), 5)
+
+
+def staircase_source(levels):
+    """The trim bench's common-mode source, its staircase through the given levels."""
+    start = numpy.arange(len(levels)) * (trim.HOLD + trim.RAMP)
+    corners = [f"{moment:.9g} {level:.9g}" for level, begin in zip(levels, start)
+               for moment in (begin, begin + trim.EARLY * trim.HOLD, begin + trim.HOLD)]
+    rows = [" ".join(corners[index:index + 6]) for index in range(0, len(corners), 6)]
+    return f"vcm cm 0 dc {trim.P_POINT} pwl(\n+ " + "\n+ ".join(rows) + ")"
+
+
+class StaircaseSession(Session):
+    """A session that loads the trim bench's deck with the comparison staircase in place of its own."""
+
+    def __init__(self, levels):
+        super().__init__()
+        self.source = staircase_source(levels)
+        self.replaced = False
+
+    def load(self, deck):
+        standard = trim.staircase_source()
+        if standard in deck:
+            deck = deck.replace(standard, self.source)
+            self.replaced = True
+        super().load(deck)
+
+
+class Transistors(trim.Macro):
+    """The macro on the trim bench's tester, with the network's nodes saved and a staircase whose
+    levels include the comparison points."""
+
+    def __init__(self, header, netlist, vdd):
+        self.staircase = staircase_levels(vdd)
+        session = StaircaseSession(self.staircase)
+        super().__init__(header, netlist, session=session, method="staircase")
+        if not session.replaced:
+            raise SimulationError("the trim bench's deck no longer holds its staircase source")
+        self.session.command("save v(cm) " + " ".join(f"v({node})" for node in NODES.values()))
+
+    def levels(self):
+        if abs(self.staircase[-1] - self.vdd) > 1e-6:
+            raise measure.MeasurementError(f"the staircase ends at {self.staircase[-1]} V, not at VDD = {self.vdd} V")
+        return self.staircase
+
+    def pins(self, common_mode):
+        """Node voltages of the network at an operating point."""
+        self.offset_at(common_mode)
+        return {name: self.session.value(f"v({node})") for name, node in NODES.items()}
+
+    def bandwidth(self, common_mode):
+        """Closed-loop -3 dB frequency from REF to OUT, whose loop is the one that the differential input sees."""
+        self.session.command(f"alter vcm dc={common_mode:.6g}")
+        self.session.command("alter vreference acmag=1")
+        try:
+            self.session.command(f"ac {FREQUENCIES}")
+        finally:
+            self.session.command("alter vreference acmag=0")
+        self.session.command("let response = mag(v(out) / v(ref))")
+        self.session.command("let hertz = real(frequency)")
+        return bandwidth(self.session.vector("hertz"), self.session.vector("response"))
+
+    def swing(self):
+        """OUT's distance from each rail with REF driven OVERDRIVE beyond it, common mode at mid-supply."""
+        vdd = self.vdd
+        self.session.command(f"alter vcm dc={vdd / 2:.6g}")
+        levels = []
+        for ref in (-OVERDRIVE, vdd + OVERDRIVE):
+            self.session.command(f"alter vreference dc={ref:.6g}")
+            self.session.command("op")
+            levels.append(self.session.value("v(out)"))
+        self.set_supply(vdd)
+        return levels[0], vdd - levels[1]
+
+
+# MODEL
+def osdi_library():
+    """The compiled model that the sign-off configuration loads for its own decks."""
+    names = tomllib.loads((ROOT / "signoff/colsa.toml").read_text())["spice"]["osdi"]
+    if len(names) != 1:
+        raise SimulationError(f"the sign-off configuration lists {len(names)} compiled models, not one")
+    path = ROOT / names[0]
+    if not path.is_file():
+        raise SimulationError(f"{path} is missing; make build compiles it")
+    return path
+
+
+def model_card(parameters):
+    return f".model {NAME} colsa\n" + "\n".join(f"+ {name}={value:.9g}" for name, value in parameters.items())
+
+
+def model_deck(parameters, vdd):
+    code_pins = "\n".join(f"v{name}{bit} {name}{bit} 0 0" for name in ("tp", "tn") for bit in range(BITS))
+    pins = " ".join(f"{name}{bit}" for name in ("tp", "tn") for bit in reversed(range(BITS)))
+    return f"""* COLSA model bench
+{model_card(parameters)}
+vsupply vdd 0 {vdd:.6g}
+vreference ref 0 {vdd / 2:.6g}
+vcm cm 0 {trim.P_POINT}
+vmid mid 0 {vdd / 2:.6g}
+rload out mid 10k
+cload out mid 20p
+{code_pins}
+nmodel cm cm ref out {pins} vdd 0 {NAME}"""
+
+
+class Model:
+    """The Verilog-A model on a tester with the trim bench's sources, in the session's current circuit."""
+
+    def __init__(self, session, parameters, vdd):
+        self.session = session
+        self.vdd = vdd
+        session.command(f"osdi {osdi_library()}")
+        session.load(model_deck(parameters, vdd))
+
+    def set_codes(self, tp, tn):
+        for name, code in (("tp", tp), ("tn", tn)):
+            if not 0 <= code < CODES:
+                raise ValueError(f"code {name} = {code} is outside 0 to {CODES - 1}")
+            for bit in range(BITS):
+                self.session.command(f"alter v{name}{bit} dc={self.vdd if code >> bit & 1 else 0.0:.6g}")
+
+    def offset_at(self, common_mode):
+        self.session.command(f"alter vcm dc={common_mode:.6g}")
+        self.session.command("op")
+        return float(measure.offset([self.session.value("v(out)")], [self.session.value("v(ref)")])[0])
+
+
+# PARAMETERS FROM THE TRANSISTORS
+def pair_readings(transistors, vdd):
+    """Network nodes at each pair's trim point, at code 0 and each single-bit code, the other DAC at 32."""
+    readings = {"p": {}, "n": {}}
+    for code in SEGMENT_CODES:
+        transistors.set_codes(code, CENTRE)
+        readings["p"][code] = transistors.pins(trim.P_POINT)
+    for code in SEGMENT_CODES:
+        transistors.set_codes(CENTRE, code)
+        readings["n"][code] = transistors.pins(vdd - trim.N_POINT)
+    return readings
+
+
+def pair_parameters(readings, gain, cm_slope):
+    """Each pair's offset at code 32 without the network's share, and its segment weights, in V at the pins."""
+    parameters = {}
+    for pair in ("p", "n"):
+        offsets = {code: (pins["out"] - pins["ref"]) / gain for code, pins in readings[pair].items()}
+        offset, weights = segments(offsets)
+        centre = readings[pair][CENTRE]
+        offset -= cm_slope * ((centre["inp"] + centre["inn"]) / 2 - centre["ref"])
+        parameters[f"vos_{pair}"] = offset
+        parameters.update({f"{pair}_w{bit}": weight for bit, weight in enumerate(weights)})
+    return parameters
+
+
+def extract(transistors, tp, tn, vdd):
+    """Every model parameter from the transistors at the present supply and temperature, and the
+    transistors' offset curve at the trimmed codes."""
+    readings = pair_readings(transistors, vdd)
+    every = [pins for pair in readings.values() for pins in pair.values()]
+    gain, cm_slope = network(*([pins[name] for pins in every] for name in NODES))
+    parameters = {"gain": gain, "cm_slope": cm_slope, "p_point": trim.P_POINT, "n_point": trim.N_POINT}
+    parameters.update(pair_parameters(readings, gain, cm_slope))
+
+    # Curves at code 32, with the N code at 0, and at the trimmed codes
+    curves = {}
+    for codes in ((CENTRE, CENTRE), (CENTRE, 0), (tp, tn)):
+        transistors.set_codes(*codes)
+        common_mode, curves[codes] = transistors.sweep()
+    to_pins = measure.GAIN / gain
+    ref = vdd / 2
+    vip = (gain * common_mode + ref) / (gain + 1)
+
+    # DAC hand-over
+    weights = [parameters[f"n_w{bit}"] for bit in range(BITS)]
+    span = dac_offset(0.0, weights, CENTRE) - dac_offset(0.0, weights, 0)
+    shares = share(curves[(CENTRE, CENTRE)] * to_pins, curves[(CENTRE, 0)] * to_pins, span)
+    parameters["ho_centre"], parameters["ho_width"] = logistic_fit(vip, shares)
+    share_error = float(numpy.max(numpy.abs(shares - logistic(vip, parameters["ho_centre"], parameters["ho_width"]))))
+
+    # Pair offsets over the common mode
+    base = curves[(CENTRE, CENTRE)] * to_pins - cm_slope * (common_mode - ref)
+    pairs, pair_error = fit_pairs(common_mode, vip, base, vdd, parameters)
+    parameters.update(pairs)
+
+    # Loop and swing
+    transistors.set_codes(tp, tn)
+    parameters["f_pole"] = transistors.bandwidth(vdd / 2)
+    parameters["swing_low"], parameters["swing_high"] = transistors.swing()
+    return parameters, (common_mode, curves[(tp, tn)]), (share_error, pair_error)
+
+
+# COMPARISON AND DAC STEPS
+def compare(model, common_mode, trimmed, tp, tn):
+    """The model's offset curve at the comparison points beside the transistors' one, both in V."""
+    points = common_mode[::SUBSTEPS]
+    transistors = trimmed[::SUBSTEPS]
+    model.set_codes(tp, tn)
+    return points, transistors, numpy.array([model.offset_at(volts) for volts in points])
+
+
+def dac_steps(model, vdd):
+    """The model's offset over each DAC's 64 codes at its pair's trim point, the other DAC at 32."""
+    p = []
+    for code in range(CODES):
+        model.set_codes(code, CENTRE)
+        p.append(model.offset_at(trim.P_POINT))
+    n = []
+    for code in range(CODES):
+        model.set_codes(CENTRE, code)
+        n.append(model.offset_at(vdd - trim.N_POINT))
+    return p, n
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description="Fit the COLSA Verilog-A model to the transistors and compare the two.")
+    parser.add_argument("--bench", action="store_true", help="run as the sign-off command bench ($SIGNOFF_HEADER, $SIGNOFF_NETLIST)")
+    parser.add_argument("--process", default="tt", help="kit section for a run outside the sign-off tool")
+    parser.add_argument("--seed", type=int, default=0, help="mismatch sample for a run outside the sign-off tool (0: none)")
+    parser.add_argument("--vdd", type=float, default=trim.TRIM_VDD, help="supply for a run outside the sign-off tool")
+    parser.add_argument("--temp", type=float, default=trim.TRIM_TEMP, help="temperature for a run outside the sign-off tool")
+    parser.add_argument("--folder", default="build/model", help="work folder for a run outside the sign-off tool")
+    options = parser.parse_args(arguments)
+
+    if options.bench:
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        vdd, celsius = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
+        os.chdir(os.environ["SIGNOFF_DIR"])
+    else:
+        folder = pathlib.Path(options.folder)
+        folder.mkdir(parents=True, exist_ok=True)
+        header, netlist = trim.standalone_header(folder, options.process, options.seed), trim.standalone_netlist(folder)
+        vdd, celsius = options.vdd, options.temp
+
+    start = time.process_time()
+    try:
+        transistors = Transistors(header, netlist, vdd)
+        p, n, _, converged = trim.trim(transistors)
+        tp, tn = p.code, n.code
+        transistors.set_temperature(celsius)
+        transistors.set_supply(vdd)
+        parameters, (common_mode, trimmed), (share_error, pair_error) = extract(transistors, tp, tn, vdd)
+
+        model = Model(transistors.session, parameters, vdd)
+        points, transistor_curve, model_curve = compare(model, common_mode, trimmed, tp, tn)
+        agree, where = largest_difference(points, transistor_curve, points, model_curve)
+        p_offsets, n_offsets = dac_steps(model, vdd)
+        p_dnl, n_dnl = dnl(p_offsets), dnl(n_offsets)
+    except (SimulationError, measure.MeasurementError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        return 1
+
+    print(f"Trimmed codes TP {tp} and TN {tn}, search {'converged' if converged else 'not converged'} at "
+          f"{trim.TRIM_TEMP:g} C and {trim.TRIM_VDD:g} V")
+    print(f"Model fitted at {celsius:g} C and {vdd:g} V. The logistic fits the N-DAC's share of the tail within "
+          f"{share_error:.4f}, and the pairs' fit leaves {1e3 * pair_error:.4f} mV at code 32")
+    print(model_card(parameters))
+    print("vcm_v  transistors_mv  model_mv  difference_mv")
+    for volts, measured, modelled in zip(points, transistor_curve, model_curve):
+        print(f"{volts:5.3f}  {1e3 * measured:14.4f}  {1e3 * modelled:8.4f}  {1e3 * (modelled - measured):13.4f}")
+    print(f"Largest difference {1e3 * agree:.4f} mV at {where:.3f} V")
+    print(f"agree_mv = {1e3 * agree:.4f}")
+    print(f"p_dnl_lsb = {p_dnl:.4f}")
+    print(f"n_dnl_lsb = {n_dnl:.4f}")
+    print(f"model_cpu_s = {time.process_time() - start:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,292 @@
+COLSA datasheet
+===============
+
+COLSA is a current-sense amplifier hard macro on SKY130. It amplifies the voltage across an
+external shunt by 20 and adds it to a reference, OUT = REF + 20 (INP - INN), from a supply of 2.7
+to 3.6 V and from -40 to 125 C, with the shunt anywhere from ground to the rail. Its op amp has a
+rail-to-rail input of an N pair and a P pair, and a current switch hands the tail current from
+the P pair to the N pair as the common mode rises. Each pair has its own 6-bit trim DAC, which
+steers a fraction of that pair's tail current, so each correction fades with its pair across the
+handover. The codes are set once at wafer sort and held on the code pins. Every device is a 5 V
+g5v0d10v5 MOS, res_high_po or cap_mim_m3_1.
+
+This is a first draft. Its figures will be refreshed from the next full sign-off run.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 76
+
+   * - Pin
+     - Direction
+     - Description
+   * - INP
+     - input
+     - Shunt, high side. It sees about 126 kOhm (R1 = 6 kOhm and R2 = 120 kOhm) to REF.
+   * - INN
+     - input
+     - Shunt, low side. It sees about 126 kOhm to OUT.
+   * - REF
+     - input
+     - Output reference, usually VDD / 2 from a low-impedance source.
+   * - OUT
+     - output
+     - REF + 20 (INP - INN), rated into 10 kOhm and 20 pF to mid-supply.
+   * - TP5 to TP0
+     - input
+     - P-pair trim code, TP5 the MSB. CMOS levels (VSS or VDD), held after trim.
+   * - TN5 to TN0
+     - input
+     - N-pair trim code, TN5 the MSB. CMOS levels (VSS or VDD), held after trim.
+   * - VDD
+     - supply
+     - 2.7 to 3.6 V.
+   * - VSS
+     - supply
+     - Ground.
+
+Both codes are offset binary with 32 at the centre, where the DAC adds no correction. Raising
+either code lowers the offset at the pins by about 0.11 mV a step, input-referred.
+
+Electrical characteristics
+--------------------------
+
+Each figure is the least, typical or greatest over the three corners of the specification, every
+case of its bench and, for the trim rows, 12 mismatch samples a corner:
+
+- tt: tt, 3.3 V, 25 C
+- ss_cold: ss, 2.7 V, -40 C, high resistors and capacitors
+- ff_hot: ff, 3.6 V, 125 C, low resistors and capacitors
+
+Typical is the median of the 12 samples at tt for the trim rows and the worst case at tt for the
+others. The output is loaded with 10 kOhm and 20 pF to mid-supply. Every bench simulates the
+drawn core's extraction (Magic, capacitance only) with the schematics of the bias block, the
+output stage and the network, so each figure below is marked "extracted core".
+
+The worst values are those of the CI run of 2026-12-25 at commit ecac66f (COLSA, section
+Results). The least and typical values are read from the run folders of the CI run at commit
+36e8e33, which changed no circuit and repeated every worst value.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 9 9 9 12 8 12 11
+
+   * - Parameter (row)
+     - Least
+     - Typical
+     - Greatest
+     - Limit
+     - Unit
+     - Worst at
+     - From
+   * - Offset after trim, 25 C and 3.3 V, common mode 0 to VDD (offset_trimmed)
+     - 0.031
+     - 0.053
+     - 0.126
+     - at most 0.5
+     - mV
+     - ff_hot sample 10
+     - extracted core
+   * - Offset with the codes held, every supply and temperature (offset_held, offset_held_stretch)
+     - 0.094
+     - 0.211
+     - 0.330
+     - at most 2.0 (stretch 1.0)
+     - mV
+     - tt sample 1
+     - extracted core
+   * - Offset step across the handover after trim, 25 C (handover_step)
+     - 0.038
+     - 0.066
+     - 0.214
+     - at most 0.3
+     - mV
+     - tt sample 9
+     - extracted core
+   * - Trim converged, 1 = yes (trim_converged)
+     - 1
+     - 1
+     - 1
+     - at least 1
+     -
+     - 1 in all 36 samples
+     - extracted core
+   * - Offset before trim, codes 32 (offset_untrimmed, printed)
+     - 0.155
+     - 0.626
+     - 1.335
+     - none
+     - mV
+     - ss_cold sample 4
+     - extracted core
+   * - Gain error, OUT from 0.25 V to VDD - 0.25 V (gain_error)
+     - 0.0044
+     - 0.039
+     - 0.130
+     - at most 1
+     - %
+     - ff_hot
+     - extracted core
+   * - Closed-loop -3 dB bandwidth into 20 pF (bandwidth)
+     - 384
+     - 535
+     - 1008
+     - at least 250
+     - kHz
+     - ss_cold
+     - extracted core
+   * - Loop phase margin into 20 pF (phase_margin)
+     - 63.9
+     - 67.2
+     - 75.9
+     - at least 60
+     - deg
+     - ff_hot
+     - extracted core
+   * - Output low level (swing_low)
+     - 0.021
+     - 0.027
+     - 0.036
+     - at most 0.1
+     - V
+     - ff_hot
+     - extracted core
+   * - Output high level below VDD (swing_high)
+     - 0.032
+     - 0.037
+     - 0.045
+     - at most 0.1
+     - V
+     - ff_hot
+     - extracted core
+   * - Quiescent supply current, tt only (supply_current)
+     -
+     - 181
+     -
+     - at most 400
+     - uA
+     - tt
+     - extracted core
+   * - Input-referred noise at 10 kHz (noise, stretch)
+     - 20.8
+     - 27.3
+     - 29.8
+     - at most 35
+     - nV/rtHz
+     - ff_hot
+     - extracted core
+   * - Gain error of the whole macro in transient through the handover (function_typical,
+       function_corners)
+     - 0.00002
+     - 0.045
+     - 0.132
+     - at most 1
+     - %
+     - ff_hot
+     - extracted core
+   * - Start-up after a supply ramp of 1 us or 1 ms (startup)
+     - 0
+     - 3.5
+     - 3.5
+     - at most 50
+     - us
+     - tt
+     - extracted core
+   * - Common-mode step of 0 V to VDD and back in 100 ns, OUT from 3 us after each edge
+       (cm_step_recovery)
+     - 0.402
+     - 0.690
+     - 0.690
+     - at most 0.5
+     - mV
+     - tt, missed
+     - extracted core
+   * - Verilog-A model against the transistors, offset over common mode (model_agreement)
+     - not yet measured
+     -
+     -
+     - at most 0.2
+     - mV
+     -
+     - model
+   * - Trim yield over 500 samples (trim_yield, stretch)
+     - not yet measured
+     -
+     -
+     - at least 99
+     - %
+     -
+     - model
+
+A start-up time of 0 means that OUT was already within 1 % of its ideal value when the supply
+reached 90 % of its final value (the 1 ms ramp). The row cm_step_recovery is open. Its miss is
+described in the Design notes, section Common-mode step slower on the extraction. The project's
+rows on the DACs' headroom and input loops concern the inside of the core and are left out here.
+
+Trim procedure
+--------------
+
+The tester trims each part once at wafer sort, at 25 C and 3.3 V, with REF and the load return
+at VDD / 2 and INP and INN tied to one common-mode source. The offset is read as
+(V(OUT) - V(REF)) / 20 at each setting.
+
+1. Set TN to 32 and the common mode to 0.2 V, where the P pair works alone.
+2. Search TP by successive approximation from the MSB. Starting from code 0, set each bit in
+   turn from TP5 to TP0 and keep it if the offset is still positive, because raising a code
+   lowers the offset.
+3. Read the offset also at the code one above the result, if there is one, and keep the code
+   with the smaller offset magnitude.
+4. With TP held, search TN in the same way at a common mode of VDD - 0.2 V (3.1 V), where the
+   N pair works alone.
+5. With both codes set, read the offset at mid-supply (1.65 V).
+
+The part passes when each search ends within one step (0.11 mV) of zero at a code other than 0
+or 63, and the offset at mid-supply is within 0.5 mV. The sequence takes at most 15 readings.
+The codes are then held on the pins, and no retrim follows over supply or temperature.
+
+Area
+----
+
+The drawn core measures 929.8 um by 342.6 um, a bounding box of 318,514 um2 (core_area in the
+same CI run). The bias block, the output stage and the network are still schematics, so the
+macro's own area is not known yet.
+
+.. figure:: colsa_core_layout.png
+   :width: 100%
+
+   The drawn core, rendered from its GDS.
+
+Plots
+-----
+
+The plots were drawn from ``signoff sim`` runs of 2026-12-25 on the extracted core, and
+``make plots`` draws them again from a full sign-off run. Each plot finds its own run among those
+given: the trim sample at tt with the largest held offset, the loop run with the lowest phase
+margin and the step run with the largest deviation. The runs simulated the circuit of commit
+99d2feb, which adds the DN lift XDNW (Design notes, section Common-mode step slower on the
+extraction) to the circuit of the table, so their figures differ from the table's.
+
+.. figure:: offset_common_mode.png
+   :width: 100%
+
+   Offset against common mode, before and after trim at 25 C and 3.3 V, and after trim with the
+   codes held over supply and temperature. ``signoff sim`` of trim at tt with two mismatch
+   samples, sample 1 shown (codes 31 and 27, 0.082 mV after trim, 0.329 mV held, 0.651 mV
+   before trim).
+
+.. figure:: loop_gain.png
+   :width: 100%
+
+   Loop gain and phase of the six cases at ff_hot, the corner with the lowest phase margin
+   (63.9 deg at 545 kHz with 20 pF and a common mode of VDD - 0.1 V). ``signoff sim`` of loop at
+   tt, ss_cold and ff_hot.
+
+.. figure:: cm_step.png
+   :width: 100%
+
+   OUT after each edge of a common-mode step, input-referred against its settled value, at
+   ss_cold, the corner with the largest deviation from 3 us after an edge (0.477 mV on the falling
+   edge with TP at 63 and TN at 0, against 0.425 mV at tt and 0.434 mV at ff_hot). ``signoff sim``
+   of step at tt, ss_cold and ff_hot.

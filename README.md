@@ -123,6 +123,8 @@ with cm_step_recovery and model_agreement open in `signoff/pending`. In that run
 operating point of the `swing` bench only by its transient fallback, which the sign-off tool
 reports as a note and which was not looked into further.
 
+The COLSA datasheet gives these rows with least and typical values, the trim procedure and plots.
+
 ## Use
 
     make          # builds and runs the whole sign-off
