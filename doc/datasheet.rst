@@ -10,8 +10,6 @@ steers a fraction of that pair's tail current, so each correction fades with its
 handover. The codes are set once at wafer sort and held on the code pins. Every device is a 5 V
 g5v0d10v5 MOS, res_high_po or cap_mim_m3_1.
 
-This is a first draft. Its figures will be refreshed from the next full sign-off run.
-
 Pins
 ----
 
@@ -53,21 +51,19 @@ either code lowers the offset at the pins by about 0.11 mV a step, input-referre
 Electrical characteristics
 --------------------------
 
-Each figure is the least, typical or greatest over the three corners of the specification, every
-case of its bench and, for the trim rows, 12 mismatch samples a corner:
+Each figure is the least, typical or greatest over the three corners of the specification and
+every case of its bench, with 12 mismatch samples a corner for the trim rows and 3 for the
+model's rows:
 
 - tt: tt, 3.3 V, 25 C
 - ss_cold: ss, 2.7 V, -40 C, high resistors and capacitors
 - ff_hot: ff, 3.6 V, 125 C, low resistors and capacitors
 
-Typical is the median of the 12 samples at tt for the trim rows and the worst case at tt for the
-others. The output is loaded with 10 kOhm and 20 pF to mid-supply. Every bench simulates the
-drawn core's extraction (Magic, capacitance only) with the schematics of the bias block, the
-output stage and the network, so each figure below is marked "extracted core".
-
-The worst values are those of the CI run of 2026-12-25 at commit ecac66f (COLSA, section
-Results). The least and typical values are read from the run folders of the CI run at commit
-36e8e33, which changed no circuit and repeated every worst value.
+Typical is the median of the samples at tt for rows with mismatch samples and the worst case at
+tt for the others. The output is loaded with 10 kOhm and 20 pF to mid-supply. Every bench
+simulates the drawn core's extraction (Magic, capacitance only) with the schematics of the bias
+block, the output stage and the network. Every figure is from the CI run of 2026-12-25 at commit
+18e160f (COLSA, section Results), read from its run folders.
 
 .. list-table::
    :header-rows: 1
@@ -82,25 +78,25 @@ Results). The least and typical values are read from the run folders of the CI r
      - Worst at
      - From
    * - Offset after trim, 25 C and 3.3 V, common mode 0 to VDD (offset_trimmed)
-     - 0.031
-     - 0.053
-     - 0.126
+     - 0.026
+     - 0.077
+     - 0.150
      - at most 0.5
      - mV
-     - ff_hot sample 10
+     - ss_cold sample 9
      - extracted core
    * - Offset with the codes held, every supply and temperature (offset_held, offset_held_stretch)
-     - 0.094
-     - 0.211
-     - 0.330
+     - 0.131
+     - 0.257
+     - 0.558
      - at most 2.0 (stretch 1.0)
      - mV
-     - tt sample 1
+     - ff_hot sample 8, common mode at VDD, 125 C, 3.6 V
      - extracted core
    * - Offset step across the handover after trim, 25 C (handover_step)
-     - 0.038
-     - 0.066
-     - 0.214
+     - 0.045
+     - 0.123
+     - 0.230
      - at most 0.3
      - mV
      - tt sample 9
@@ -114,12 +110,12 @@ Results). The least and typical values are read from the run folders of the CI r
      - 1 in all 36 samples
      - extracted core
    * - Offset before trim, codes 32 (offset_untrimmed, printed)
-     - 0.155
-     - 0.626
-     - 1.335
+     - 0.298
+     - 0.665
+     - 1.178
      - none
      - mV
-     - ss_cold sample 4
+     - ss_cold sample 9
      - extracted core
    * - Gain error, OUT from 0.25 V to VDD - 0.25 V (gain_error)
      - 0.0044
@@ -177,9 +173,8 @@ Results). The least and typical values are read from the run folders of the CI r
      - nV/rtHz
      - ff_hot
      - extracted core
-   * - Gain error of the whole macro in transient through the handover (function_typical,
-       function_corners)
-     - 0.00002
+   * - Gain error of the whole macro in transient through the handover (function_typical, function_corners)
+     - 0.0003
      - 0.045
      - 0.132
      - at most 1
@@ -188,42 +183,51 @@ Results). The least and typical values are read from the run folders of the CI r
      - extracted core
    * - Start-up after a supply ramp of 1 us or 1 ms (startup)
      - 0
-     - 3.5
-     - 3.5
+     - 3.6
+     - 4.8
      - at most 50
      - us
-     - tt
+     - ss_cold
      - extracted core
-   * - Common-mode step of 0 V to VDD and back in 100 ns, OUT from 3 us after each edge
-       (cm_step_recovery)
-     - 0.402
-     - 0.690
-     - 0.690
+   * - Common-mode step of 0 V to VDD and back in 100 ns, OUT from 3 us after each edge (cm_step_recovery)
+     - 0.425
+     - 0.425
+     - 0.477
      - at most 0.5
      - mV
-     - tt, missed
+     - ss_cold
      - extracted core
-   * - Verilog-A model against the transistors, offset over common mode (model_agreement)
-     - not yet measured
-     -
-     -
+   * - Model against the transistors, offset over common mode at 21 points (model_agreement)
+     - 0.010
+     - 0.020
+     - 0.034
      - at most 0.2
      - mV
-     -
-     - model
-   * - Trim yield over 500 samples (trim_yield, stretch)
-     - not yet measured
-     -
-     -
+     - ss_cold sample 3
+     - model against the extracted core
+   * - DAC differential non-linearity at its trim point (p_dac_dnl, n_dac_dnl)
+     - 0.047
+     - 0.094
+     - 0.137
+     - at most 1
+     - LSB
+     - P-DAC, ss_cold sample 3
+     - model, weights from the extracted core
+   * - Trim yield over 500 drawn samples (trim_yield, stretch)
+     - 100
+     - 100
+     - 100
      - at least 99
      - %
-     -
-     - model
+     - every corner (95 % interval 99.26 to 100 %)
+     - model, spreads from the schematic core
 
 A start-up time of 0 means that OUT was already within 1 % of its ideal value when the supply
-reached 90 % of its final value (the 1 ms ramp). The row cm_step_recovery is open. Its miss is
-described in the Design notes, section Common-mode step slower on the extraction. The project's
-rows on the DACs' headroom and input loops concern the inside of the core and are left out here.
+reached 90 % of its final value (the 1 ms ramp). The held offset is largest with the common mode
+at the top rail when hot, where the N pair has the least drain headroom. The common-mode step
+misses its 0.5 mV at one crossing of the ranges, ff at 125 C and 3.6 V with high resistors and
+capacitors (1.103 mV, Design notes, section Crossings). The project's rows on the DACs' headroom
+and input loops concern the inside of the core and are left out here.
 
 Trim procedure
 --------------
@@ -250,8 +254,8 @@ Area
 ----
 
 The drawn core measures 929.8 um by 342.6 um, a bounding box of 318,514 um2 (core_area in the
-same CI run). The bias block, the output stage and the network are still schematics, so the
-macro's own area is not known yet.
+CI run at commit 18e160f). The bias block, the output stage and the network are still
+schematics, so the macro's own area is not known yet.
 
 .. figure:: colsa_core_layout.png
    :width: 100%
@@ -261,32 +265,27 @@ macro's own area is not known yet.
 Plots
 -----
 
-The plots were drawn from ``signoff sim`` runs of 2026-12-25 on the extracted core, and
-``make plots`` draws them again from a full sign-off run. Each plot finds its own run among those
-given: the trim sample at tt with the largest held offset, the loop run with the lowest phase
-margin and the step run with the largest deviation. The runs simulated the circuit of commit
-99d2feb, which adds the DN lift XDNW (Design notes, section Common-mode step slower on the
-extraction) to the circuit of the table, so their figures differ from the table's.
+The plots were drawn by ``doc/plots.py`` from the run folders of the CI run of 2026-12-25 at
+commit 18e160f, and ``make plots`` draws them again from any whole sign-off run. Each plot finds
+its own run: the trim sample at tt with the largest held offset, the loop run with the lowest
+phase margin and the step run with the largest deviation.
 
 .. figure:: offset_common_mode.png
    :width: 100%
 
    Offset against common mode, before and after trim at 25 C and 3.3 V, and after trim with the
-   codes held over supply and temperature. ``signoff sim`` of trim at tt with two mismatch
-   samples, sample 1 shown (codes 31 and 27, 0.082 mV after trim, 0.329 mV held, 0.651 mV
-   before trim).
+   codes held over supply and temperature. Sample 5 at tt (codes 31 and 38, 0.092 mV after trim,
+   0.387 mV held, 0.734 mV before trim).
 
 .. figure:: loop_gain.png
    :width: 100%
 
    Loop gain and phase of the six cases at ff_hot, the corner with the lowest phase margin
-   (63.9 deg at 545 kHz with 20 pF and a common mode of VDD - 0.1 V). ``signoff sim`` of loop at
-   tt, ss_cold and ff_hot.
+   (63.9 deg at 545 kHz with 20 pF and a common mode of VDD - 0.1 V).
 
 .. figure:: cm_step.png
    :width: 100%
 
    OUT after each edge of a common-mode step, input-referred against its settled value, at
    ss_cold, the corner with the largest deviation from 3 us after an edge (0.477 mV on the falling
-   edge with TP at 63 and TN at 0, against 0.425 mV at tt and 0.434 mV at ff_hot). ``signoff sim``
-   of step at tt, ss_cold and ff_hot.
+   edge with TP at 63 and TN at 0, against 0.425 mV at tt and 0.434 mV at ff_hot).

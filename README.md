@@ -80,58 +80,97 @@ script, and LVS must catch it.
 
 ## Results
 
-The figures below come from the CI run of 2026-12-25 at commit ecac66f (a clean clone with an empty
-HOME, `.ci/run`, 25 min 41 s on 8 cores), at the three corners of the specification's limits (tt
-3.3 V 25 C; ss_cold ss 2.7 V -40 C with high passives; ff_hot ff 3.6 V 125 C with low passives), with
-12 mismatch samples a corner for the trim rows. Every bench simulates the extracted core (Magic,
-capacitance only) with the schematics of the bias block, the output stage and the network, which
-keep their estimated wire loads. The sign-off tool's status column reads "met on the schematic"
-because those three blocks are schematics. Worst values over corners, common modes and samples
-are given. A trim sample took 115 to 194 s of one core.
+The figures below come from the CI run of 2026-12-25 at commit 18e160f (a clean clone with an empty
+HOME, `.ci/run`, 32 min 24 s on 8 cores), at the three corners of the specification's limits (tt 3.3 V
+25 C; ss_cold ss 2.7 V -40 C with high passives; ff_hot ff 3.6 V 125 C with low passives), with 12
+mismatch samples a corner for the trim rows and 3 for the model's rows. Every bench simulates the
+extracted core (Magic, capacitance only) with the schematics of the bias block, the output stage
+and the network, which keep their estimated wire loads. The sign-off tool's status column reads
+"met on the schematic" because those three blocks are schematics. Worst values over corners,
+common modes and samples are given. A trim sample took 127 to 162 s of one core, a model run 53
+to 79 s and a yield run of 500 samples 15 to 17 s.
 
-| Row | Limit | Worst | Where |
-|---|---|---|---|
-| offset_trimmed | 0.5 mV | 0.126 mV | ff_hot sample 10 |
-| offset_held | 2.0 mV | 0.330 mV | tt sample 1 |
-| offset_held_stretch (stretch) | 1.0 mV | 0.330 mV | tt sample 1 |
-| handover_step | 0.3 mV | 0.214 mV | tt sample 9 |
-| trim_converged | 1 | 1 in all 36 samples | |
-| offset_untrimmed (printed) | | 1.335 mV | ss_cold sample 4 |
-| gain_error | 1 % | 0.130 % | ff_hot |
-| bandwidth | 250 kHz | 384 kHz | ss_cold |
-| phase_margin | 60 deg | 63.9 deg | ff_hot |
-| swing_low | 0.1 V | 0.036 V | ff_hot |
-| swing_high | 0.1 V | 0.045 V | ff_hot |
-| supply_current (tt only) | 400 uA | 181 uA | tt |
-| noise (stretch) | 35 nV/rtHz | 29.8 nV/rtHz | ff_hot |
-| function_typical | 1 % | 0.045 % | tt |
-| function_corners | 1 % | 0.132 % | ff_hot |
-| startup | 50 us | 3.5 us | tt |
-| n_dac_headroom (project row) | 5 % | 1.74 % | ss_cold |
-| p_dac_headroom (project row) | 5 % | 1.58 % | ff_hot |
-| cm_step_recovery (project row) | 0.5 mV | 0.690 mV, missed | tt |
-| p_dac_loop_margin (project row) | 55 deg | 68.3 deg | ss_cold |
-| n_dac_loop_margin (project row) | 55 deg | 67.4 deg | ff_hot |
-| model_agreement | 0.2 mV | not built yet | |
-| trim_yield (stretch) | 99 % | not built yet | |
-| core_area (printed) | | 318,514 um2 | bounding box of the drawn core |
+| Row | Limit | Worst | Where | From |
+|---|---|---|---|---|
+| offset_trimmed | 0.5 mV | 0.150 mV | ss_cold sample 9 | extracted core |
+| offset_held | 2.0 mV | 0.558 mV | ff_hot sample 8, common mode at VDD, 125 C, 3.6 V | extracted core |
+| offset_held_stretch (stretch) | 1.0 mV | 0.558 mV | ff_hot sample 8 | extracted core |
+| handover_step | 0.3 mV | 0.230 mV | tt sample 9 | extracted core |
+| trim_converged | 1 | 1 in all 36 samples | | extracted core |
+| offset_untrimmed (printed) | | 1.178 mV | ss_cold sample 9 | extracted core |
+| gain_error | 1 % | 0.130 % | ff_hot | extracted core |
+| bandwidth | 250 kHz | 384 kHz | ss_cold | extracted core |
+| phase_margin | 60 deg | 63.9 deg | ff_hot | extracted core |
+| swing_low | 0.1 V | 0.036 V | ff_hot | extracted core |
+| swing_high | 0.1 V | 0.045 V | ff_hot | extracted core |
+| supply_current (tt only) | 400 uA | 181 uA | tt | extracted core |
+| noise (stretch) | 35 nV/rtHz | 29.8 nV/rtHz | ff_hot | extracted core |
+| function_typical | 1 % | 0.045 % | tt | extracted core |
+| function_corners | 1 % | 0.132 % | ff_hot | extracted core |
+| startup | 50 us | 4.8 us | ss_cold | extracted core |
+| n_dac_headroom (project row) | 5 % | 1.74 % | ss_cold | extracted core |
+| p_dac_headroom (project row) | 5 % | 1.58 % | ff_hot | extracted core |
+| cm_step_recovery (project row) | 0.5 mV | 0.477 mV | ss_cold | extracted core |
+| p_dac_loop_margin (project row) | 55 deg | 68.3 deg | ss_cold | extracted core |
+| n_dac_loop_margin (project row) | 55 deg | 67.7 deg | ff_hot | extracted core |
+| model_agreement | 0.2 mV | 0.034 mV | ss_cold sample 3 | model against the extracted core |
+| p_dac_dnl (project row) | 1 LSB | 0.137 LSB | ss_cold sample 3 | model, weights from the extracted core |
+| n_dac_dnl (project row) | 1 LSB | 0.132 LSB | ss_cold sample 1 | model, weights from the extracted core |
+| trim_yield (stretch) | 99 % | 100 % of 500 (95 % interval 99.26 to 100 %) | every corner | model, spreads from the schematic core |
+| core_area (printed) | | 318,514 um2 | bounding box of the drawn core | drawn core |
 
-The core's own configuration, `signoff/colsa_core.toml`, ended SIGNOFF PASS in the same run: DRC
-clean in KLayout and Magic, LVS matched, its planted layout fault caught, and the row
-phase_margin_extracted met with 63.9 deg at ff_hot. The models configuration ended SIGNOFF OPEN,
-with cm_step_recovery and model_agreement open in `signoff/pending`. In that run ngspice found one
-operating point of the `swing` bench only by its transient fallback, which the sign-off tool
-reports as a note and which was not looked into further.
+The models configuration, `signoff/colsa.toml`, ended SIGNOFF PASS, with both planted circuit
+faults caught. The core's own configuration, `signoff/colsa_core.toml`, ended SIGNOFF PASS: DRC clean in
+KLayout and Magic, LVS matched, its planted layout fault caught, and the row
+phase_margin_extracted met with 63.9 deg at ff_hot. The
+held offset is largest with the common mode at the top rail when hot, where the N pair has the
+least drain headroom (design notes, section Input stage, N pair in triode near the top rail when
+hot). In that run ngspice found one operating point of the
+`swing` bench only by its transient fallback, which the sign-off tool reports as a note and which
+was not looked into further. Two items stay open in `signoff/pending`: cm_step_recovery at the
+crossing of ff, 125 C and 3.6 V with high passives (1.103 mV), and the time of a trim sample
+against the plan's budget of one minute.
 
 The COLSA datasheet gives these rows with least and typical values, the trim procedure and plots.
+
+## Model
+
+`model/colsa.va` is a Verilog-A model of the macro at its pins, which `make build` compiles with
+OpenVAF into `build/colsa.osdi`. It is continuous-time only. The output is
+
+    OUT = REF + gain (INP - INN + vos)
+
+with soft limits at swing_low and VDD - swing_high and one pole at f_pole. The offset vos is each
+pair's offset with its DAC's correction, weighted by the N pair's share of the tail, a logistic in
+the op amp's input common mode with the centre and width of the handover. Each DAC is six
+segment weights, so a DAC whose segments are not binary behaves as the transistors do. Each
+pair's own offset has a slope over common mode and a bend near the rail that takes its
+headroom, and hands over on a logistic of its own. The network adds a common-mode slope against
+REF (its ratio mismatch).
+
+| Bench | Rows | What it does |
+|---|---|---|
+| `model` (`colsa/model.py`) | model_agreement, p_dac_dnl, n_dac_dnl | At its corner and sample, reads every parameter from the transistors (each pair's offset and segment weights at its trim point from 14 operating points, the network's gain and slope from its own nodes, the handover from the N-DAC's share over common mode, the pairs' bends from the curve at code 32, the pole and swing from an ac run and two operating points), trims the transistors with `colsa/trim.py`, and prints the largest difference of the model's and the transistors' offset curves at 21 common modes from 0 to VDD with the trimmed codes. The model then steps each DAC through its 64 codes at its trim point and prints its DNL. |
+| `yield` (`colsa/trim_yield.py`) | trim_yield (stretch) | Draws 500 samples of the model's parameters, runs the trim search of `colsa/trim.py` on each with the model in ngspice, and prints the share whose trimmed offset stays within 0.5 mV from 0 to 3.3 V at 25 C, with its failures, the samples that did not converge and the 95 % Clopper-Pearson interval. The spreads come from an operating point of the schematic core at the corner and the kit's matching coefficients, with the devices found by their nets (`colsa/spread.py`). The folding sources and each DAC's tail device and mirror input are drawn once a sample, so they act on every parameter that they share. |
+
+## Planted faults
+
+Each fault is a patch that the sign-off applies to a copy of the project, which is then built
+again with `make build`. Each patch begins by saying that it is a deliberate test bug.
+
+| Patch | Configuration | Slip | Caught by |
+|---|---|---|---|
+| `tests/faults/npair_well_to_vss.patch` | `signoff/colsa_core.toml` | The N pair's p-well tap strapped to VSS in the layout script | LVS |
+| `tests/faults/miller_half.patch` | `signoff/colsa.toml` | The N-side Miller capacitor entered at half its area | phase_margin |
+| `tests/faults/ndac_msb_short.patch` | `signoff/colsa.toml` | The N-DAC's MSB segment drawn and listed with 30 units in place of 32, in the schematic and the layout script alike | n_dac_dnl, as the model computes it from the transistors' segment weights |
 
 ## Use
 
     make          # builds and runs the whole sign-off
     make test     # runs the tests of the project's own measurements and trim procedure
 
-`make BENCH` (trim, gain, loop, swing, iq, noise, function, startup, dac, step, dacloop) runs one
-bench at tt.
+`make BENCH` (trim, gain, loop, swing, iq, noise, function, startup, dac, step, dacloop, model,
+yield) runs one bench at tt, and `make plots` draws the datasheet's plots from a whole sign-off run.
 `python3 -m colsa.trim --process tt --seed 3 --curve` trims one mismatch sample outside the sign-off
 and prints its codes, figures and offset curve.
 
@@ -168,8 +207,8 @@ The bench prints the time of a sample as `sample_cpu_s`. On the schematic, tt, s
 one core with the staircase against 196 s by separate operating points, with the same figures
 (standalone runs of 2026-12-25 at commit d774423). With the drawn core's extraction, `signoff sim`
 of `trim` at tt without mismatch took 91 s, and the same sample by separate operating points 793 s.
-The plan's budget is one minute, and the open item in `signoff/pending` stays until a sign-off run
-has timed the extracted core at every corner.
+In the CI run at commit 18e160f a sample took 127 to 162 s of one core over the three corners,
+against the plan's budget of one minute, which stays open in `signoff/pending`.
 
 ## Documents
 
