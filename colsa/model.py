@@ -10,7 +10,7 @@ import numpy
 from . import measure, trim
 from .model_measure import (BITS, CENTRE, CODES, SEGMENT_CODES, bandwidth, dac_offset, dnl, fit_pairs,
                             largest_difference, logistic, logistic_fit, network, segments, share)
-from .ngspice import Session, SimulationError
+from .ngspice import SimulationError
 
 ROOT = trim.ROOT
 
@@ -30,41 +30,13 @@ def staircase_levels(vdd):
     return numpy.round(numpy.linspace(0.0, vdd, (POINTS - 1) * SUBSTEPS + 1), 5)
 
 
-def staircase_source(levels):
-    """The trim bench's common-mode source, its staircase through the given levels."""
-    start = numpy.arange(len(levels)) * (trim.HOLD + trim.RAMP)
-    corners = [f"{moment:.9g} {level:.9g}" for level, begin in zip(levels, start)
-               for moment in (begin, begin + trim.EARLY * trim.HOLD, begin + trim.HOLD)]
-    rows = [" ".join(corners[index:index + 6]) for index in range(0, len(corners), 6)]
-    return f"vcm cm 0 dc {trim.P_POINT} pwl(\n+ " + "\n+ ".join(rows) + ")"
-
-
-class StaircaseSession(Session):
-    """A session that loads the trim bench's deck with the comparison staircase in place of its own."""
-
-    def __init__(self, levels):
-        super().__init__()
-        self.source = staircase_source(levels)
-        self.replaced = False
-
-    def load(self, deck):
-        standard = trim.staircase_source()
-        if standard in deck:
-            deck = deck.replace(standard, self.source)
-            self.replaced = True
-        super().load(deck)
-
-
 class Transistors(trim.Macro):
     """The macro on the trim bench's tester, with the network's nodes saved and a staircase whose
     levels include the comparison points."""
 
     def __init__(self, header, netlist, vdd):
         self.staircase = staircase_levels(vdd)
-        session = StaircaseSession(self.staircase)
-        super().__init__(header, netlist, session=session, method="staircase")
-        if not session.replaced:
-            raise SimulationError("the trim bench's deck no longer holds its staircase source")
+        super().__init__(header, netlist, method="staircase", levels=self.staircase)
         self.session.command("save v(cm) " + " ".join(f"v({node})" for node in NODES.values()))
 
     def levels(self):

@@ -93,12 +93,12 @@ class Macro:
     through a staircase in one transient or reads a separate operating point at every level.
     """
 
-    def __init__(self, header, netlist, session=None, method="points"):
+    def __init__(self, header, netlist, session=None, method="points", levels=None):
         if method not in SWEEP_METHODS:
             raise ValueError(f"sweep method {method!r} is none of {', '.join(SWEEP_METHODS)}")
         self.method = method
         self.session = session or Session()
-        self.session.load(deck(header, netlist))
+        self.session.load(deck(header, netlist, levels))
         self.vdd = None
         self.codes = None
         self.set_temperature(TRIM_TEMP)
@@ -177,17 +177,20 @@ def staircase_reads(count):
     return start + EARLY * HOLD, start + HOLD
 
 
-def staircase_source():
-    """The common-mode source: a dc value for operating points and a rising staircase for tran."""
-    early, late = staircase_reads(LEVELS)
+def staircase_source(levels=None):
+    """The common-mode source: a dc value for operating points and a rising staircase for tran,
+    through the given levels or else every SWEEP_STEP from 0 V."""
+    if levels is None:
+        levels = SWEEP_STEP * numpy.arange(LEVELS)
+    early, late = staircase_reads(len(levels))
     start = late - HOLD
-    corners = [f"{moment:.9g} {SWEEP_STEP * level:.6g}" for level in range(LEVELS)
-               for moment in (start[level], early[level], late[level])]
+    corners = [f"{moment:.9g} {volts:.6g}" for index, volts in enumerate(levels)
+               for moment in (start[index], early[index], late[index])]
     rows = [" ".join(corners[index:index + 6]) for index in range(0, len(corners), 6)]
     return f"vcm cm 0 dc {P_POINT} pwl(\n+ " + "\n+ ".join(rows) + ")"
 
 
-def deck(header, netlist):
+def deck(header, netlist, levels=None):
     code_pins = "\n".join(f"v{name}{bit} {name}{bit}s 0 0\nr{name}{bit} {name}{bit}s {name}{bit} 1k"
                           for name in ("tp", "tn") for bit in range(BITS))
     pins = " ".join(f"{name}{bit}" for name in ("tp", "tn") for bit in reversed(range(BITS)))
@@ -206,7 +209,7 @@ def deck(header, netlist):
 vsupply vdd 0 {TRIM_VDD}
 vreference refs 0 {TRIM_VDD / 2}
 rreference refs ref 10
-{staircase_source()}
+{staircase_source(levels)}
 rinp cm inp 1
 rinn cm inn 1
 vmid mid 0 {TRIM_VDD / 2}

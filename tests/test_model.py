@@ -314,7 +314,7 @@ def test_staircase_holds_the_comparison_points_within_the_trim_bench_levels(vdd)
 
 def test_staircase_source_holds_each_level_through_its_reads():
     levels = model.staircase_levels(3.3)
-    text = model.staircase_source(levels)
+    text = trim.staircase_source(levels)
     values = [float(word) for word in text.split("pwl(")[1].replace("+", " ").replace(")", " ").split()]
     moments, volts = numpy.array(values[0::2]), numpy.array(values[1::2])
     early, late = trim.staircase_reads(len(levels))
@@ -322,5 +322,7 @@ def test_staircase_source_holds_each_level_through_its_reads():
     assert numpy.interp(late, moments, volts) == pytest.approx(levels, abs=1e-9)
 
 
-def test_trim_deck_holds_the_staircase_source_that_the_bench_replaces():
-    assert trim.deck("header.spice", "cells.spice").count(trim.staircase_source()) == 1
+def test_trim_deck_climbs_the_given_staircase():
+    levels = model.staircase_levels(3.3)
+    assert trim.deck("header.spice", "cells.spice", levels).count(trim.staircase_source(levels)) == 1
+    assert trim.staircase_source(levels) != trim.staircase_source()
