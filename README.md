@@ -119,6 +119,10 @@ to 79 s and a yield run of 500 samples 15 to 17 s.
 | trim_yield (stretch) | 99 % | 100 % of 500 (95 % interval 99.26 to 100 %) | every corner | model, spreads from the schematic core |
 | core_area (printed) | | 318,514 um2 | bounding box of the drawn core | drawn core |
 
+The CI run at commit 5cbe068, whose only change is in how the model bench builds its deck (its
+decks are byte-identical), gave every figure of the table again and took 35 min 10 s; there a
+trim sample took 125 to 156 s of one core and a model run 76 to 112 s.
+
 The models configuration, `signoff/colsa.toml`, ended SIGNOFF PASS, with both planted circuit
 faults caught. The core's own configuration, `signoff/colsa_core.toml`, ended SIGNOFF PASS: DRC clean in
 KLayout and Magic, LVS matched, its planted layout fault caught, and the row
