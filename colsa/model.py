@@ -19,6 +19,15 @@ POINTS = 21
 SUBSTEPS = 3              # staircase levels from one comparison point to the next
 NODES = {"inp": "inp", "inn": "inn", "ref": "ref", "out": "out", "vip": "xdut.vip", "vin": "xdut.vin"}
 NAME = "colsa_model"
+CONFIG = ROOT / "signoff/colsa.toml"
+MODEL_SOURCE = ROOT / "model/colsa.va"
+
+# MODEL SWEEP
+# Five times finer than the trim bench's levels, so that no peak inside the handover (about 50 mV
+# wide) falls between two points.
+SWEEP_STEP = trim.SWEEP_STEP / 5
+SWEEP_TOLERANCE = 1e-9    # V, common mode against its grid
+READBACK_TOLERANCE = 1e-9
 
 # LOOP AND SWING
 FREQUENCIES = "dec 20 10k 20meg"
@@ -75,56 +84,82 @@ class Transistors(trim.Macro):
 
 
 # MODEL
-def osdi_library():
+def osdi_path(config=CONFIG, source=MODEL_SOURCE):
     """The compiled model that the sign-off configuration loads for its own decks."""
-    names = tomllib.loads((ROOT / "signoff/colsa.toml").read_text())["spice"]["osdi"]
-    if len(names) != 1:
-        raise SimulationError(f"the sign-off configuration lists {len(names)} compiled models, not one")
-    path = ROOT / names[0]
+    listed = tomllib.loads(pathlib.Path(config).read_text()).get("spice", {}).get("osdi", [])
+    if len(listed) != 1:
+        raise SimulationError(f"{config} lists {len(listed)} compiled models, not one")
+    path = ROOT / listed[0]
     if not path.is_file():
         raise SimulationError(f"{path} is missing; make build compiles it")
+    if path.stat().st_mtime < pathlib.Path(source).stat().st_mtime:
+        raise SimulationError(f"{path} is older than {source}; make build compiles it again")
     return path
 
 
 def model_card(parameters):
-    return f".model {NAME} colsa\n" + "\n".join(f"+ {name}={value:.9g}" for name, value in parameters.items())
+    return f".model {NAME} colsa\n" + "\n".join(f"+ {name}={value:.12g}" for name, value in parameters.items())
 
 
-def model_deck(parameters, vdd):
+def model_deck(parameters):
+    """The model behind the trim bench's sources and load."""
     code_pins = "\n".join(f"v{name}{bit} {name}{bit} 0 0" for name in ("tp", "tn") for bit in range(BITS))
     pins = " ".join(f"{name}{bit}" for name in ("tp", "tn") for bit in reversed(range(BITS)))
-    return f"""* COLSA model bench
+    return f"""* COLSA model on the trim bench's tester
 {model_card(parameters)}
-vsupply vdd 0 {vdd:.6g}
-vreference ref 0 {vdd / 2:.6g}
+vsupply vdd 0 {trim.TRIM_VDD}
+vreference refs 0 {trim.TRIM_VDD / 2}
+rreference refs ref 10
 vcm cm 0 {trim.P_POINT}
-vmid mid 0 {vdd / 2:.6g}
+rinp cm inp 1
+rinn cm inn 1
+vmid mid 0 {trim.TRIM_VDD / 2}
 rload out mid 10k
 cload out mid 20p
 {code_pins}
-nmodel cm cm ref out {pins} vdd 0 {NAME}"""
+nmodel inp inn ref out {pins} vdd 0 {NAME}"""
 
 
-class Model:
-    """The Verilog-A model on a tester with the trim bench's sources, in the session's current circuit."""
+class ModelMacro(trim.Macro):
+    """The Verilog-A model behind the same sources as the trim bench's macro, so that the trim
+    sequence and its search run on it unchanged. The session must have loaded the compiled model.
+    Parameters change by altermod, without reloading."""
 
-    def __init__(self, session, parameters, vdd):
+    def __init__(self, session, parameters):
+        self.method = "points"
         self.session = session
-        self.vdd = vdd
-        session.command(f"osdi {osdi_library()}")
-        session.load(model_deck(parameters, vdd))
+        self.session.load(model_deck(parameters))
+        self.vdd = None
+        self.codes = None
+        self.set_temperature(trim.TRIM_TEMP)
+        self.set_supply(trim.TRIM_VDD)
+        self.set_codes(CENTRE, CENTRE)
 
-    def set_codes(self, tp, tn):
-        for name, code in (("tp", tp), ("tn", tn)):
-            if not 0 <= code < CODES:
-                raise ValueError(f"code {name} = {code} is outside 0 to {CODES - 1}")
-            for bit in range(BITS):
-                self.session.command(f"alter v{name}{bit} dc={self.vdd if code >> bit & 1 else 0.0:.6g}")
+    def set_parameters(self, parameters):
+        # altermod applies only the first of several assignments and drops the rest silently, so
+        # every parameter gets its own command and is read back.
+        for name, value in parameters.items():
+            self.session.command(f"altermod {NAME} {name}={value:.12g}")
+        for name, value in parameters.items():
+            self.session.command(f"let model_read = @{NAME}[{name}]")
+            held = self.session.value("model_read")
+            if abs(held - value) > READBACK_TOLERANCE * max(abs(value), 1e-12):
+                raise SimulationError(f"model parameter {name} holds {held:.12g}, not {value:.12g}")
 
-    def offset_at(self, common_mode):
-        self.session.command(f"alter vcm dc={common_mode:.6g}")
-        self.session.command("op")
-        return float(measure.offset([self.session.value("v(out)")], [self.session.value("v(ref)")])[0])
+    def sweep(self):
+        """Offset over the common mode from 0 to VDD by a dc sweep in SWEEP_STEP steps."""
+        points = int(round(self.vdd / SWEEP_STEP))
+        grid = numpy.round(numpy.arange(points + 1) * SWEEP_STEP, 9)
+        self.session.command(f"dc vcm 0 {grid[-1]:.9g} {SWEEP_STEP:.9g}")
+        common_mode = self.session.vector("v(cm)")
+        if common_mode.shape != grid.shape or numpy.abs(common_mode - grid).max() > SWEEP_TOLERANCE:
+            raise measure.MeasurementError(f"the sweep gave {common_mode.size} common-mode points, "
+                                           f"not the {grid.size} from 0 to {grid[-1]} V")
+        return grid, measure.offset(self.session.vector("v(out)"), self.session.vector("v(ref)"))
+
+    def forget(self):
+        # ngspice keeps a plot of every analysis, and its look-ups slow down as the plots pile up.
+        self.session.command("destroy all")
 
 
 # PARAMETERS FROM THE TRANSISTORS
@@ -241,7 +276,9 @@ def main(arguments=None):
         transistors.set_supply(vdd)
         parameters, (common_mode, trimmed), (share_error, pair_error) = extract(transistors, tp, tn, vdd)
 
-        model = Model(transistors.session, parameters, vdd)
+        transistors.session.command(f"osdi {osdi_path()}")
+        model = ModelMacro(transistors.session, parameters)
+        model.set_supply(vdd)
         points, transistor_curve, model_curve = compare(model, common_mode, trimmed, tp, tn)
         agree, where = largest_difference(points, transistor_curve, points, model_curve)
         p_offsets, n_offsets = dac_steps(model, vdd)

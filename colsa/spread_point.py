@@ -1,12 +1,12 @@
 import dataclasses
 import json
-import math
 import pathlib
 import re
 
 import numpy
 
 from . import trim
+from .model_measure import logistic, logistic_fit
 from .spread import MosPoint, OperatingPoint, ResistorPoint, SpreadError
 
 # TRIM POINTS AND HANDOVER SCAN
@@ -130,20 +130,17 @@ def handover(macro, core, path, gain):
 
 
 def fit_logistic(shares):
-    """Least-squares line through the logit of the shares inside FIT_LOW to FIT_HIGH."""
+    """Logistic fit of the shares by op amp input voltage, inside FIT_LOW to FIT_HIGH.
+
+    Returns the centre, the scale and the largest difference of the fit from every share.
+    """
     inside = sorted((vip, share) for vip, share in shares.items() if FIT_LOW < share < FIT_HIGH)
-    if len(inside) < FIT_POINTS:
-        raise SpreadError(f"only {len(inside)} points lie inside the handover, {FIT_POINTS} are needed")
-    vip = numpy.array([point[0] for point in inside])
-    share = numpy.array([point[1] for point in inside])
-    if numpy.any(numpy.diff(share) <= 0):
+    if numpy.any(numpy.diff([share for _, share in inside]) <= 0):
         raise SpreadError("the N pair's share does not rise through the handover")
-    slope, intercept = numpy.polyfit(vip, numpy.log(share / (1 - share)), 1)
-    if not slope > 0:
-        raise SpreadError("the handover fit has no positive slope")
-    centre, width = -intercept / slope, 1 / slope
-    error = max(abs(value - 1 / (1 + math.exp(-(volts - centre) / width))) for volts, value in shares.items())
-    return float(centre), float(width), float(error)
+    vip, share = numpy.array(sorted(shares)), numpy.array([shares[volts] for volts in sorted(shares)])
+    centre, width = logistic_fit(vip, share, FIT_LOW, FIT_HIGH, FIT_POINTS)
+    error = numpy.abs(logistic(vip, centre, width) - share).max()
+    return centre, width, float(error)
 
 
 # RECORD

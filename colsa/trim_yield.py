@@ -10,91 +10,23 @@ import tomllib
 import numpy
 
 from . import measure, spread, spread_point, trim
+from .model import ModelMacro, osdi_path
 from .ngspice import Session, SimulationError
 from .spread import SpreadError
 
 ROOT = trim.ROOT
-CONFIG = ROOT / "signoff/colsa.toml"
 LIMITS = ROOT / "signoff/colsa.limits.toml"
-MODEL_SOURCE = ROOT / "model/colsa.va"
 NETLISTS = [ROOT / "netlist" / f"{cell}.sp" for cell in
             ("colsa_bias", "colsa_core", "colsa_output", "colsa_network", "colsa_opamp", "colsa")]
 
 SAMPLES = 500
 CONFIDENCE = 0.95
 LIMIT_ROW = "offset_trimmed"
-MODEL = "colsa_part"
-# Five times finer than the trim bench's levels, so that no peak inside the handover (about 50 mV
-# wide) falls between two points.
-SWEEP_STEP = trim.SWEEP_STEP / 5
-SWEEP_TOLERANCE = 1e-9    # V, common mode against its grid
-READBACK_TOLERANCE = 1e-9
 BISECTIONS = 100
 
 
 class YieldError(ValueError):
     pass
-
-
-# MODEL ON ITS TESTER
-def model_deck(nominal):
-    code_pins = "\n".join(f"v{name}{bit} {name}{bit} 0 0" for name in ("tp", "tn") for bit in range(trim.BITS))
-    pins = " ".join(f"{name}{bit}" for name in ("tp", "tn") for bit in reversed(range(trim.BITS)))
-    card = "\n".join(f"+ {name}={value:.12g}" for name, value in nominal.items())
-    return f"""* COLSA trim yield bench, behavioural model
-vsupply vdd 0 {trim.TRIM_VDD}
-vreference refs 0 {trim.TRIM_VDD / 2}
-rreference refs ref 10
-vcm cm 0 {trim.P_POINT}
-rinp cm inp 1
-rinn cm inn 1
-vmid mid 0 {trim.TRIM_VDD / 2}
-rload out mid 10k
-{code_pins}
-npart inp inn ref out {pins} vdd 0 {MODEL}
-.model {MODEL} colsa
-{card}"""
-
-
-class ModelMacro(trim.Macro):
-    """The Verilog-A model behind the same sources as the trim bench's macro, so that the trim
-    sequence and its search run unchanged. Parameters change by altermod, without reloading."""
-
-    def __init__(self, session, nominal):
-        self.method = "points"
-        self.session = session
-        self.session.load(model_deck(nominal))
-        self.vdd = None
-        self.codes = None
-        self.set_temperature(trim.TRIM_TEMP)
-        self.set_supply(trim.TRIM_VDD)
-        self.set_codes(trim.CENTRE, trim.CENTRE)
-
-    def set_parameters(self, parameters):
-        # altermod applies only the first of several assignments and drops the rest silently, so
-        # every parameter gets its own command and is read back.
-        for name, value in parameters.items():
-            self.session.command(f"altermod {MODEL} {name}={value:.12g}")
-        for name, value in parameters.items():
-            self.session.command(f"let model_read = @{MODEL}[{name}]")
-            held = self.session.value("model_read")
-            if abs(held - value) > READBACK_TOLERANCE * max(abs(value), 1e-12):
-                raise SimulationError(f"model parameter {name} holds {held:.12g}, not {value:.12g}")
-
-    def sweep(self):
-        points = int(round(self.vdd / SWEEP_STEP))
-        grid = numpy.round(numpy.arange(points + 1) * SWEEP_STEP, 9)
-        self.session.command(f"dc vcm 0 {grid[-1]:.9g} {SWEEP_STEP:.9g}")
-        common_mode = self.session.vector("v(cm)")
-        if common_mode.shape != grid.shape or numpy.abs(common_mode - grid).max() > SWEEP_TOLERANCE:
-            raise measure.MeasurementError(f"the sweep gave {common_mode.size} common-mode points, "
-                                           f"not the {grid.size} from 0 to {grid[-1]} V")
-        return grid, measure.offset(self.session.vector("v(out)"), self.session.vector("v(ref)"))
-
-    def forget(self):
-        # ngspice keeps a plot of every analysis, and its look-ups slow down as the plots pile up,
-        # so each sample drops them.
-        self.session.command("destroy all")
 
 
 # JUDGEMENT
@@ -180,18 +112,6 @@ def offset_limit(path=LIMITS):
     if len(rows) != 1 or rows[0].get("unit") != "mV" or not isinstance(rows[0].get("max"), (int, float)):
         raise YieldError(f"{path} has no single row {LIMIT_ROW} with a max in mV")
     return rows[0]["max"] * 1e-3
-
-
-def osdi_path(config=CONFIG, source=MODEL_SOURCE):
-    listed = tomllib.loads(pathlib.Path(config).read_text()).get("spice", {}).get("osdi", [])
-    if len(listed) != 1:
-        raise YieldError(f"{config} lists {len(listed)} compiled models, not one")
-    path = ROOT / listed[0]
-    if not path.is_file():
-        raise YieldError(f"{path} is missing; make build compiles it")
-    if path.stat().st_mtime < pathlib.Path(source).stat().st_mtime:
-        raise YieldError(f"{path} is older than {source}; make build compiles it again")
-    return path
 
 
 # BENCH

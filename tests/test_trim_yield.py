@@ -4,7 +4,7 @@ import pathlib
 import numpy
 import pytest
 
-from colsa import measure, spread, spread_point, trim, trim_yield
+from colsa import measure, model, spread, spread_point, trim, trim_yield
 from colsa.ngspice import Session, SimulationError
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -242,8 +242,10 @@ def test_logistic_fit_recovers_a_known_handover():
     centre, width, error = spread_point.fit_logistic(shares)
     assert (centre, width) == pytest.approx((1.3, 0.05), rel=1e-6)
     assert error < 1e-9
-    with pytest.raises(spread.SpreadError):
+    with pytest.raises(measure.MeasurementError):
         spread_point.fit_logistic({1.0: 0.01, 1.2: 0.5, 1.4: 0.99})
+    with pytest.raises(spread.SpreadError):
+        spread_point.fit_logistic({1.0: 0.1, 1.1: 0.4, 1.2: 0.3, 1.3: 0.7, 1.4: 0.9})
 
 
 def test_header_mismatch_is_switched_off(tmp_path):
@@ -294,8 +296,8 @@ def test_a_limits_file_without_the_row_fails(tmp_path):
 def test_a_missing_compiled_model_fails(tmp_path):
     config = tmp_path / "colsa.toml"
     config.write_text('[spice]\nosdi = ["build/nothing.osdi"]\n')
-    with pytest.raises(trim_yield.YieldError):
-        trim_yield.osdi_path(config)
+    with pytest.raises(SimulationError):
+        model.osdi_path(config)
 
 
 # CONFIDENCE INTERVAL
@@ -353,7 +355,7 @@ def test_every_parameter_is_set_by_its_own_command_and_read_back():
     macro = trim_yield.ModelMacro(session, {"gain": 20.0})
     macro.set_parameters({"vos_p": 1e-4, "p_w0": 1.1e-4})
     assert [text for text in session.commands if text.startswith("altermod")] == [
-        "altermod colsa_part vos_p=0.0001", "altermod colsa_part p_w0=0.00011"]
+        "altermod colsa_model vos_p=0.0001", "altermod colsa_model p_w0=0.00011"]
     with pytest.raises(SimulationError):
         trim_yield.ModelMacro(FakeSession(wrong="p_w0"), {}).set_parameters({"vos_p": 1e-4, "p_w0": 1.1e-4})
 
