@@ -119,9 +119,11 @@ to 79 s and a yield run of 500 samples 15 to 17 s.
 | trim_yield (stretch) | 99 % | 100 % of 500 (95 % interval 99.26 to 100 %) | every corner | model, spreads from the schematic core |
 | core_area (printed) | | 318,514 um2 | bounding box of the drawn core | drawn core |
 
-The CI run at commit 5cbe068, whose only change is in how the model bench builds its deck (its
-decks are byte-identical), gave every figure of the table again and took 35 min 10 s; there a
-trim sample took 125 to 156 s of one core and a model run 76 to 112 s.
+The CI runs at commits 5cbe068 and 5252d38, which only share code between the model and yield
+benches (the trim and model decks are byte-identical, and the yield bench's handover fit is
+weighted as the model bench's), gave every figure of the table again, in 35 min 10 s and
+36 min 17 s. In the second a trim sample took 111 to 178 s of one core and a model run 83 to
+105 s.
 
 The models configuration, `signoff/colsa.toml`, ended SIGNOFF PASS, with both planted circuit
 faults caught. The core's own configuration, `signoff/colsa_core.toml`, ended SIGNOFF PASS: DRC clean in
