@@ -2,11 +2,13 @@ COLSA trim DAC span at each pair's trim point, in its own region and at its rail
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include fixture.sp
 .param vdd=3.3
+.param g50=0
 
 * SUPPLY AND CODE LEVELS
 Vdd vdd 0 {vdd}
 Vmid mid 0 {vdd/2}
 Vhigh high 0 {vdd}
+Vg50 g50 0 {g50*vdd}
 
 * COMMON MODES
 * The N pair is trimmed 0.2 V below VDD and the P pair 0.2 V above VSS. The N-DAC tail
@@ -21,20 +23,20 @@ Vpmid pmid 0 0.8
 Vprail prail 0 0
 
 * N-DAC AT CODES 0 AND 63, P CODE 32
-Xntrim0 ntrim ntrim ntrim0 mid high 0 0 0 vdd fixture
-Xntrim63 ntrim ntrim ntrim63 mid high 0 high high vdd fixture
-Xnmid0 nmid nmid nmid0 mid high 0 0 0 vdd fixture
-Xnmid63 nmid nmid nmid63 mid high 0 high high vdd fixture
-Xnrail0 nrail nrail nrail0 mid high 0 0 0 vdd fixture
-Xnrail63 nrail nrail nrail63 mid high 0 high high vdd fixture
+Xntrim0 ntrim ntrim ntrim0 mid g50 high 0 0 0 vdd fixture
+Xntrim63 ntrim ntrim ntrim63 mid g50 high 0 high high vdd fixture
+Xnmid0 nmid nmid nmid0 mid g50 high 0 0 0 vdd fixture
+Xnmid63 nmid nmid nmid63 mid g50 high 0 high high vdd fixture
+Xnrail0 nrail nrail nrail0 mid g50 high 0 0 0 vdd fixture
+Xnrail63 nrail nrail nrail63 mid g50 high 0 high high vdd fixture
 
 * P-DAC AT CODES 0 AND 63, N CODE 32
-Xptrim0 ptrim ptrim ptrim0 mid 0 0 high 0 vdd fixture
-Xptrim63 ptrim ptrim ptrim63 mid high high high 0 vdd fixture
-Xpmid0 pmid pmid pmid0 mid 0 0 high 0 vdd fixture
-Xpmid63 pmid pmid pmid63 mid high high high 0 vdd fixture
-Xprail0 prail prail prail0 mid 0 0 high 0 vdd fixture
-Xprail63 prail prail prail63 mid high high high 0 vdd fixture
+Xptrim0 ptrim ptrim ptrim0 mid g50 0 0 high 0 vdd fixture
+Xptrim63 ptrim ptrim ptrim63 mid g50 high high high 0 vdd fixture
+Xpmid0 pmid pmid pmid0 mid g50 0 0 high 0 vdd fixture
+Xpmid63 pmid pmid pmid63 mid g50 high high high 0 vdd fixture
+Xprail0 prail prail prail0 mid g50 0 0 high 0 vdd fixture
+Xprail63 prail prail prail63 mid g50 high high high 0 vdd fixture
 
 .control
 op

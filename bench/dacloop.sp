@@ -2,11 +2,13 @@ COLSA loop gain of the DAC mirror input loops inside the macro
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include fixture.sp
 .param vdd=3.3
+.param g50=0
 
 * SUPPLY AND CODE 32
 Vdd vdd 0 {vdd}
 Vmid mid 0 {vdd/2}
 Vhigh high 0 {vdd}
+Vg50 g50 0 {g50*vdd}
 
 * COMMON MODES
 * The DP loop runs while the P pair carries the tail and the DN loop while the N pair does. Each
@@ -15,10 +17,10 @@ Vptrim ptrim 0 0.2
 Vprail prail 0 0
 Vntrim ntrim 0 {vdd-0.2}
 Vnrail nrail 0 {vdd}
-Xptrim ptrim ptrim outptrim mid high 0 high 0 vdd fixture
-Xprail prail prail outprail mid high 0 high 0 vdd fixture
-Xntrim ntrim ntrim outntrim mid high 0 high 0 vdd fixture
-Xnrail nrail nrail outnrail mid high 0 high 0 vdd fixture
+Xptrim ptrim ptrim outptrim mid g50 high 0 high 0 vdd fixture
+Xprail prail prail outprail mid g50 high 0 high 0 vdd fixture
+Xntrim ntrim ntrim outntrim mid g50 high 0 high 0 vdd fixture
+Xnrail nrail nrail outnrail mid g50 high 0 high 0 vdd fixture
 
 * CURRENT INJECTIONS
 * Each loop closes through two nets of the core, the drain of the mirror input (DP, DN) and the

@@ -24,13 +24,15 @@ Rtn0 TNLOW TN0 1k
 .ends codepins
 
 * FIXTURE
-* Code 32 on both DACs is TPHIGH = TNHIGH = VDD with TPLOW = TNLOW = 0.
-.subckt fixture DRIVEP DRIVEN OUT MID TPHIGH TPLOW TNHIGH TNLOW VDD
+* Code 32 on both DACs is TPHIGH = TNHIGH = VDD with TPLOW = TNLOW = 0. GAIN50 drives G50
+* through 1 kOhm, as the code pins are driven.
+.subckt fixture DRIVEP DRIVEN OUT MID GAIN50 TPHIGH TPLOW TNHIGH TNLOW VDD
 Rinp DRIVEP inp 1
 Rinn DRIVEN inn 1
 Rref MID ref 10
+Rg50 GAIN50 g50 1k
 Xcodes TPHIGH TPLOW TNHIGH TNLOW tp5 tp4 tp3 tp2 tp1 tp0 tn5 tn4 tn3 tn2 tn1 tn0 codepins
-Xdut inp inn ref OUT tp5 tp4 tp3 tp2 tp1 tp0 tn5 tn4 tn3 tn2 tn1 tn0 VDD 0 colsa
+Xdut inp inn ref OUT g50 tp5 tp4 tp3 tp2 tp1 tp0 tn5 tn4 tn3 tn2 tn1 tn0 VDD 0 colsa
 Rload OUT MID 10k
 Cload OUT MID 20p
 .ends fixture

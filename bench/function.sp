@@ -2,11 +2,13 @@ COLSA function through the handover in transient
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include fixture.sp
 .param vdd=3.3
+.param g50=0
 
 * SUPPLY AND CODE 32
 Vdd vdd 0 {vdd}
 Vmid mid 0 {vdd/2}
 Vcode code 0 DC {vdd} PWL(0 0 10n {vdd})
+Vg50 g50 0 DC {g50*vdd} PWL(0 0 10n {g50*vdd})
 
 * COMMON MODE IN THREE STEPS
 * Low, at the handover and high, 500 us each. The middle level is refined in the control
@@ -17,7 +19,7 @@ Vcm cm 0 DC 0.1 PWL(0 0.1 500u 0.1 505u {(21*1.35-vdd/2)/20} 1000u {(21*1.35-vdd
 * 5 kHz at 50 mV amplitude, split evenly between INP and INN
 Vsinp p cm SIN(0 25m 5k)
 Vsinn n cm SIN(0 -25m 5k)
-Xf p n out mid code 0 code 0 vdd fixture
+Xf p n out mid g50 code 0 code 0 vdd fixture
 
 .option noinit
 

@@ -2,11 +2,14 @@ COLSA gain error from a DC sweep of the differential input
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include fixture.sp
 .param vdd=3.3
+.param g50=0
+.csparam nominal={20+30*g50}
 
 * SUPPLY AND CODE 32
 Vdd vdd 0 {vdd}
 Vmid mid 0 {vdd/2}
 Vcode code 0 DC {vdd} PWL(0 0 10n {vdd})
+Vg50 g50 0 DC {g50*vdd} PWL(0 0 10n {g50*vdd})
 
 * DIFFERENTIAL INPUT
 Vdiff diff 0 0
@@ -16,17 +19,17 @@ Vdiff diff 0 0
 Vcmlow cmlow 0 0
 Eplow plow cmlow diff 0 0.5
 Enlow nlow cmlow diff 0 -0.5
-Xlow plow nlow outlow mid code 0 code 0 vdd fixture
+Xlow plow nlow outlow mid g50 code 0 code 0 vdd fixture
 
 Vcmmid cmmid 0 {vdd/2}
 Epmid pmid cmmid diff 0 0.5
 Enmid nmid cmmid diff 0 -0.5
-Xmid pmid nmid outmid mid code 0 code 0 vdd fixture
+Xmid pmid nmid outmid mid g50 code 0 code 0 vdd fixture
 
 Vcmhigh cmhigh 0 {vdd}
 Ephigh phigh cmhigh diff 0 0.5
 Enhigh nhigh cmhigh diff 0 -0.5
-Xhigh phigh nhigh outhigh mid code 0 code 0 vdd fixture
+Xhigh phigh nhigh outhigh mid g50 code 0 code 0 vdd fixture
 
 .control
 save v(outlow) v(xlow.inp) v(xlow.inn) v(outmid) v(xmid.inp) v(xmid.inn) v(outhigh) v(xhigh.inp) v(xhigh.inn)
@@ -36,7 +39,7 @@ save v(outlow) v(xlow.inp) v(xlow.inn) v(outmid) v(xmid.inp) v(xmid.inn) v(outhi
 * sweep stops 5 mV beyond the end points and takes 5 mV steps. The crossings are interpolated on
 * a straight line.
 let supply = @vdd[dc]
-let span = (supply/2 - 0.15)/20
+let span = (supply/2 - 0.15)/nominal
 dc vdiff -$&span $&span 5m
 
 * END POINTS
@@ -50,7 +53,7 @@ foreach case low mid high
   meas dc in_bottom_$case find pins$case when out$case=$&bottom cross=1
   meas dc in_top_$case find pins$case when out$case=$&top cross=1
   let gain = (top - bottom)/(in_top_$case - in_bottom_$case)
-  let error_pct = abs(gain/20 - 1)*100
+  let error_pct = abs(gain/nominal - 1)*100
   print error_pct
 end
 .endc

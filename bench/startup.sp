@@ -2,19 +2,22 @@ COLSA start-up after a supply ramp
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include fixture.sp
 .param vdd=3.3
+.param g50=0
 
 * RAMPS OF 1 US AND 1 MS
-* REF, the load return and the code pins follow each supply. The inputs are held from
+* REF, the load return, G50 and the code pins follow each supply. The inputs are held from
 * their own rail, 20 mV apart at mid common mode.
 Vddfast vddfast 0 PWL(0 0 1u {vdd})
 Vmidfast midfast 0 PWL(0 0 1u {vdd/2})
 Vddslow vddslow 0 PWL(0 0 1m {vdd})
 Vmidslow midslow 0 PWL(0 0 1m {vdd/2})
+Eg50fast g50fast 0 vddfast 0 {g50}
+Eg50slow g50slow 0 vddslow 0 {g50}
 
 Vinp p 0 {vdd/2+0.01}
 Vinn n 0 {vdd/2-0.01}
-Xfast p n outfast midfast vddfast 0 vddfast 0 vddfast fixture
-Xslow p n outslow midslow vddslow 0 vddslow 0 vddslow fixture
+Xfast p n outfast midfast g50fast vddfast 0 vddfast 0 vddfast fixture
+Xslow p n outslow midslow g50slow vddslow 0 vddslow 0 vddslow fixture
 
 .option noinit
 

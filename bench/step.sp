@@ -2,11 +2,13 @@ COLSA recovery from a common-mode step of the shunt from rail to rail
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include fixture.sp
 .param vdd=3.3
+.param g50=0
 
 * SUPPLY AND CODE LEVELS
 Vdd vdd 0 {vdd}
 Vmid mid 0 {vdd/2}
 Vhigh high 0 DC {vdd} PWL(0 0 10n {vdd})
+Vg50 g50 0 DC {g50*vdd} PWL(0 0 10n {g50*vdd})
 
 * SHUNT ON A HALF-BRIDGE
 * INN steps from 0 to VDD - 20 mV in 100 ns and back, and INP sits 20 mV above it, so neither
@@ -15,9 +17,9 @@ Vlow low 0 PWL(0 0 2u 0 2.1u {vdd-0.02} 42u {vdd-0.02} 42.1u 0)
 Vshunt sense low 20m
 
 * CODES 32, TP 63 WITH TN 0, TP 0 WITH TN 63
-Xmid sense low outmid mid high 0 high 0 vdd fixture
-Xpfull sense low outpfull mid high high 0 0 vdd fixture
-Xnfull sense low outnfull mid 0 0 high high vdd fixture
+Xmid sense low outmid mid g50 high 0 high 0 vdd fixture
+Xpfull sense low outpfull mid g50 high high 0 0 vdd fixture
+Xnfull sense low outnfull mid g50 0 0 high high vdd fixture
 
 .option noinit
 

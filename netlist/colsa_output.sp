@@ -1,4 +1,4 @@
-.subckt colsa_output GP GN OUT VBP VBN VDD VSS
+.subckt colsa_output GP GN OUT G50 VBP VBN VDD VSS
 
 * OUTPUT DEVICES
 XMPO OUT GP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ 0.27 kOhm at ff, 125 C, 3.6 V with GP at 0.5 V
