@@ -1,15 +1,25 @@
 CONFIG := signoff/colsa.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 BENCHES := trim gain loop swing iq noise function startup dac step dacloop model yield
 LEAVES := $(wildcard netlist/colsa_*.sp)
 CORE_GDS := build/gds/colsa_core.gds
 MODEL := build/colsa.osdi
+SHELL := bash
+
+export PIP_DISABLE_PIP_VERSION_CHECK := 1
+export PIP_ROOT_USER_ACTION := ignore
 
 .PHONY: all build signoff test plots $(BENCHES)
 
 all: build signoff
 
-build: build/netlists.ok $(CORE_GDS) $(MODEL)
+build: build/requirements.ok build/netlists.ok $(CORE_GDS) $(MODEL)
+
+build/requirements.ok: requirements.txt
+	mkdir -p build
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+	touch $@
 
 build/netlists.ok: $(CONFIG) signoff/colsa.limits.toml $(LEAVES) netlist/colsa.sp
 	mkdir -p build
@@ -17,7 +27,7 @@ build/netlists.ok: $(CONFIG) signoff/colsa.limits.toml $(LEAVES) netlist/colsa.s
 	$(PYTHON) -m colsa.netcheck $(LEAVES) netlist/colsa.sp
 	touch $@
 
-$(CORE_GDS): $(wildcard layout/*.py)
+$(CORE_GDS): build/requirements.ok $(wildcard layout/*.py)
 	signoff validate signoff/colsa_core.toml
 	$(PYTHON) layout/colsa_core.py $@
 
@@ -25,11 +35,24 @@ $(MODEL): model/colsa.va
 	mkdir -p build
 	openvaf $< -o $@
 
+# Every configuration runs to its verdict, and only SIGNOFF FAIL, ERROR or a non-zero exit fails.
 signoff: build
-	signoff run $(CONFIG)
-	signoff run signoff/colsa_core.toml
+	@failed=0; \
+	for config in $(CONFIGS); do \
+	  log=build/signoff-$$(basename $$config .toml).log; \
+	  signoff run $$config 2>&1 | tee $$log; \
+	  status=$${PIPESTATUS[0]}; \
+	  verdict=$$(tail -n 1 $$log); \
+	  case "$$verdict" in \
+	    "SIGNOFF PASS"*|"SIGNOFF OPEN"*) [ $$status -eq 0 ] || { echo "signoff on $$config exited $$status"; failed=1; } ;; \
+	    *) echo "sign-off verdict of $$config: $$verdict"; failed=1 ;; \
+	  esac; \
+	done; \
+	echo; echo "Open items (signoff/pending):"; \
+	grep -Ev '^\s*(#|$$)' signoff/pending || echo "none"; \
+	exit $$failed
 
-test:
+test: build
 	$(PYTHON) -m pytest -q tests
 
 plots:

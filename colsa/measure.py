@@ -1,6 +1,7 @@
 import numpy
 
 GAIN = 20.0
+GAIN_50 = 50.0
 
 
 class MeasurementError(ValueError):

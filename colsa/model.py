@@ -104,7 +104,7 @@ def model_card(parameters):
 def model_deck(parameters):
     """The model behind the trim bench's sources and load."""
     code_pins = "\n".join(f"v{name}{bit} {name}{bit} 0 0" for name in ("tp", "tn") for bit in range(BITS))
-    pins = " ".join(f"{name}{bit}" for name in ("tp", "tn") for bit in reversed(range(BITS)))
+    pins = "g50 " + " ".join(f"{name}{bit}" for name in ("tp", "tn") for bit in reversed(range(BITS)))
     return f"""* COLSA model on the trim bench's tester
 {model_card(parameters)}
 vsupply vdd 0 {trim.TRIM_VDD}
@@ -116,6 +116,7 @@ rinn cm inn 1
 vmid mid 0 {trim.TRIM_VDD / 2}
 rload out mid 10k
 cload out mid 20p
+vg50 g50 0 0
 {code_pins}
 nmodel inp inn ref out {pins} vdd 0 {NAME}"""
 
@@ -131,6 +132,7 @@ class ModelMacro(trim.Macro):
         self.session.load(model_deck(parameters))
         self.vdd = None
         self.codes = None
+        self.gain_50 = False
         self.set_temperature(trim.TRIM_TEMP)
         self.set_supply(trim.TRIM_VDD)
         self.set_codes(CENTRE, CENTRE)
@@ -222,6 +224,13 @@ def extract(transistors, tp, tn, vdd):
     transistors.set_codes(tp, tn)
     parameters["f_pole"] = transistors.bandwidth(vdd / 2)
     parameters["swing_low"], parameters["swing_high"] = transistors.swing()
+
+    # Gain of 50, its network slope and pole
+    transistors.set_gain(True)
+    every = [transistors.pins(volts) for volts in (trim.P_POINT, vdd / 2, vdd - trim.N_POINT)]
+    parameters["gain_50"], parameters["cm_slope_50"] = network(*([pins[name] for pins in every] for name in NODES))
+    parameters["f_pole_50"] = transistors.bandwidth(vdd / 2)
+    transistors.set_gain(False)
     return parameters, (common_mode, curves[(tp, tn)]), (share_error, pair_error)
 
 

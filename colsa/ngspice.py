@@ -33,22 +33,46 @@ _ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too s
                     r"transient op (started|finished)|dc solution failed|iteration limit reached", re.I)
 
 
+def _start(library):
+    path = library or ctypes.util.find_library("ngspice") or "libngspice.so"
+    lib = ctypes.CDLL(path)
+    lib.ngSpice_Command.argtypes = [ctypes.c_char_p]
+    lib.ngGet_Vec_Info.argtypes = [ctypes.c_char_p]
+    lib.ngGet_Vec_Info.restype = ctypes.POINTER(_VectorInfo)
+    lib.ngSpice_Circ.argtypes = [ctypes.POINTER(ctypes.c_char_p)]
+
+    def printed(text, _ident, _user):
+        Session._listener._print(text)
+        return 0
+
+    def exited(status, _immediate, _quit, _ident, _user):
+        Session._listener._exit()
+        return status
+
+    # Keep the callbacks referenced, or ctypes frees them under ngspice.
+    callbacks = (_SEND_CHAR(printed), _SEND_STAT(lambda *_: 0), _EXIT(exited))
+    lib.ngSpice_Init(callbacks[0], callbacks[1], callbacks[2], None, None, None, None)
+    return lib, callbacks
+
+
 class Session:
-    """Loads a deck once and runs commands on it. Every command's output is checked for errors."""
+    """Loads a deck once and runs commands on it. Every command's output is checked for errors.
+
+    libngspice is started once a process, because a second ngSpice_Init loses every model that
+    osdi had loaded. A new Session then takes over the running simulator and its output.
+    """
+
+    _library = None
+    _listener = None
 
     def __init__(self, library=None):
-        path = library or ctypes.util.find_library("ngspice") or "libngspice.so"
-        self._lib = ctypes.CDLL(path)
-        self._lib.ngSpice_Command.argtypes = [ctypes.c_char_p]
-        self._lib.ngGet_Vec_Info.argtypes = [ctypes.c_char_p]
-        self._lib.ngGet_Vec_Info.restype = ctypes.POINTER(_VectorInfo)
-        self._lib.ngSpice_Circ.argtypes = [ctypes.POINTER(ctypes.c_char_p)]
         self.output = []
         self.exited = False
-
-        # Keep the callbacks referenced, or ctypes frees them under ngspice.
-        self._callbacks = (_SEND_CHAR(self._print), _SEND_STAT(lambda *_: 0), _EXIT(self._exit))
-        self._lib.ngSpice_Init(self._callbacks[0], self._callbacks[1], self._callbacks[2], None, None, None, None)
+        restart = Session._library is None or Session._listener.exited
+        Session._listener = self
+        if restart:
+            Session._library = _start(library)
+        self._lib = Session._library[0]
 
         # One thread and the kit's HSPICE compatibility, as the sign-off tool's start-up file
         # sets them for its decks. libngspice reads no start-up file, so without these the
@@ -56,14 +80,11 @@ class Session:
         for setting in ("set num_threads=1", "set ngbehavior=hsa", "set ng_nomodcheck"):
             self.command(setting)
 
-    def _print(self, text, _ident, _user):
-        line = text.decode(errors="replace")
-        self.output.append(re.sub(r"^std(out|err) ", "", line))
-        return 0
+    def _print(self, text):
+        self.output.append(re.sub(r"^std(out|err) ", "", text.decode(errors="replace")))
 
-    def _exit(self, status, _immediate, _quit, _ident, _user):
+    def _exit(self):
         self.exited = True
-        return status
 
     def load(self, deck):
         lines = [line.encode() for line in deck.split("\n")] + [b".end"]

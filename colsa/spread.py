@@ -27,9 +27,9 @@ BITS = 6
 CENTRE = 1 << (BITS - 1)
 SENSITIVITY_STEP = 1e-3
 
-# NETWORK NETS: each side is a parallel group from the pin to the op amp input, then a chain to
-# the far end.
-NETWORK_SIDES = {"p": ("INP", "VIP", "REF"), "n": ("INN", "VIN", "OUT")}
+# NETWORK NETS: each side runs from its pin through parallel groups in series to the gain-20 tap
+# (R1, cut at the gain-50 tap), then through a chain to the far end (R2).
+NETWORK_SIDES = {"p": ("INP", ("TAP50P", "TAP20P"), "REF"), "n": ("INN", ("TAP50N", "TAP20N"), "OUT")}
 
 # The imbalance is the current into the output-side folding nodes (FBO, FTO) less the current into
 # the mirror-side ones. The loop cancels it with minus the imbalance over the pair's gm at the op
@@ -308,12 +308,20 @@ def _dac_roles(pair, mos):
 
 # ROLES OF THE NETWORK
 def network_roles(cell):
-    """The R1 units (parallel) and R2 units (a chain) of each side."""
+    """The R1 pieces (parallel groups, one after the other) and R2 units (a chain) of each side."""
     resistors = [device for device in cell.devices if device.model == RESISTOR]
     roles, used = {}, set()
-    for side, (pin, middle, far) in NETWORK_SIDES.items():
-        parallel = [device for device in resistors if set(device.nets[:2]) == {pin, middle}]
-        chain, node = [], middle
+    for side, (pin, taps, far) in NETWORK_SIDES.items():
+        groups, node = [], pin
+        for tap in taps:
+            group = [device for device in resistors if set(device.nets[:2]) == {node, tap}]
+            if not group or (groups and len(group) != len(groups[0])):
+                raise SpreadError(f"the network's {side.upper()} side has no even parallel group from {node} to {tap}")
+            groups.append(group)
+            node = tap
+        parallel = [device for group in groups for device in group]
+        middle = node
+        chain = []
         for _ in range(len(resistors)):
             if node == far:
                 break
@@ -325,7 +333,7 @@ def network_roles(cell):
             node = next(net for net in step[0].nets[:2] if net != node)
         if node != far or not parallel:
             raise SpreadError(f"the network's {side.upper()} side does not run from {pin} to {far}")
-        roles[side] = (parallel, chain)
+        roles[side] = (groups, chain)
         used |= {device.name for device in parallel + chain}
     left = [device.name for device in resistors if device.name not in used]
     if left:
@@ -449,11 +457,16 @@ class Spread:
 
 
 
+def network_devices(network):
+    """Every resistor of the roles that network_roles found."""
+    return [device for groups, chain in network.values() for device in [item for group in groups for item in group] + chain]
+
+
 def network_gain(network, deviation):
     """Differential gain and common-mode slope of the two dividers, each unit off by its relative deviation."""
     ratio = {}
     for side, (parallel_draws, parallel, chain_draws, chain) in network.items():
-        low = 1.0 / numpy.sum(1.0 / (parallel * (1 + deviation[parallel_draws])))
+        low = numpy.sum(1.0 / numpy.sum(1.0 / (parallel * (1 + deviation[parallel_draws])), axis=-1))
         high = numpy.sum(chain * (1 + deviation[chain_draws]))
         ratio[side] = high / low
     gp, gn = ratio["p"], ratio["n"]
@@ -463,9 +476,9 @@ def network_gain(network, deviation):
 
 def compute(core, network, point):
     """The spread of the model's parameters from the core's roles and its operating point."""
-    network_devices = [device for halves in network.values() for half in halves for device in half]
+    devices = network_devices(network)
     missing = sorted({device.name for device in core.mos() for region in FOLD if device.name not in point.mos[region]}
-                     | {device.name for device in core.resistors() + network_devices if device.name not in point.resistors})
+                     | {device.name for device in core.resistors() + devices if device.name not in point.resistors})
     if missing:
         raise SpreadError(f"the operating point lacks {', '.join(missing)}")
     names, groups, sigma = [], [], []
@@ -489,10 +502,11 @@ def compute(core, network, point):
                         "units": [add(device, "DAC units", threshold_sigma(device)) for device in _units(roles)]}
                  for pair, roles in core.dacs.items()}
     network_terms = {}
-    for side, (parallel, chain) in network.items():
-        network_terms[side] = tuple(item for group in (parallel, chain) for item in (
-            numpy.array([add_resistor(device, "network") for device in group]),
-            numpy.array([point.resistors[device.name].total for device in group])))
+    for side, (groups, chain) in network.items():
+        network_terms[side] = (numpy.array([[add_resistor(device, "network") for device in group] for group in groups]),
+                               numpy.array([[point.resistors[device.name].total for device in group] for group in groups]),
+                               numpy.array([add_resistor(device, "network") for device in chain]),
+                               numpy.array([point.resistors[device.name].total for device in chain]))
     sigma = numpy.array(sigma)
 
     # NETWORK

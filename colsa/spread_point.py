@@ -5,7 +5,7 @@ import re
 
 import numpy
 
-from . import trim
+from . import spread, trim
 from .model_measure import logistic, logistic_fit
 from .spread import MosPoint, OperatingPoint, ResistorPoint, SpreadError
 
@@ -58,8 +58,8 @@ def read_resistor(session, path, device):
 
 def divider_gain(network, resistors):
     """R2 over R1 of the P side, each unit's body and head included."""
-    parallel, chain = network["p"]
-    low = 1.0 / sum(1.0 / resistors[device.name].total for device in parallel)
+    groups, chain = network["p"]
+    low = sum(1.0 / sum(1.0 / resistors[device.name].total for device in group) for group in groups)
     return sum(resistors[device.name].total for device in chain) / low
 
 
@@ -76,8 +76,7 @@ def measure(macro, core, network, paths):
     macro.set_codes(trim.CENTRE, trim.CENTRE)
 
     resistors = {}
-    network_devices = [device for halves in network.values() for half in halves for device in half]
-    for cell, devices in (("colsa_core", core.resistors()), ("colsa_network", network_devices)):
+    for cell, devices in (("colsa_core", core.resistors()), ("colsa_network", spread.network_devices(network))):
         for device in devices:
             if device.name in resistors:
                 raise SpreadError(f"resistor {device.name} appears twice")

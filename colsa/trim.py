@@ -20,6 +20,7 @@ P_POINT = 0.2             # V above VSS, P pair alone
 N_POINT = 0.2             # V below VDD, N pair alone
 MID_LIMIT = 0.5e-3        # mid-supply check, V
 LSB = 0.11e-3             # input-referred DAC step, V
+GAINS = {False: measure.GAIN, True: measure.GAIN_50}   # nominal gain by the level of G50
 BITS = 6
 CENTRE = 1 << (BITS - 1)
 TOP = (1 << BITS) - 1
@@ -101,16 +102,26 @@ class Macro:
         self.session.load(deck(header, netlist, levels))
         self.vdd = None
         self.codes = None
+        self.gain_50 = False
         self.set_temperature(TRIM_TEMP)
         self.set_supply(TRIM_VDD)
         self.set_codes(CENTRE, CENTRE)
+
+    @property
+    def gain(self):
+        return GAINS[self.gain_50]
 
     def set_supply(self, vdd):
         for source, volts in (("vsupply", vdd), ("vreference", vdd / 2), ("vmid", vdd / 2)):
             self.session.command(f"alter {source} dc={volts:.6g}")
         self.vdd = vdd
+        self.set_gain(self.gain_50)
         if self.codes:
             self.set_codes(*self.codes)
+
+    def set_gain(self, gain_50):
+        self.session.command(f"alter vg50 dc={self.vdd if gain_50 else 0.0:.6g}")
+        self.gain_50 = bool(gain_50)
 
     def set_temperature(self, celsius):
         self.session.command(f"option temp={celsius:.6g}")
@@ -127,7 +138,7 @@ class Macro:
     def offset_at(self, common_mode):
         self.session.command(f"alter vcm dc={common_mode:.6g}")
         self.session.command("op")
-        return float(measure.offset([self.session.value("v(out)")], [self.session.value("v(ref)")])[0])
+        return float(measure.offset([self.session.value("v(out)")], [self.session.value("v(ref)")], self.gain)[0])
 
     def sweep(self):
         """Offset over the common mode from 0 to VDD in SWEEP_STEP steps."""
@@ -161,7 +172,7 @@ class Macro:
             raise measure.MeasurementError(f"the common mode reached {reached[worst]:.6g} V, "
                                            f"not its level of {common_mode[worst]:.6g} V")
         offset = measure.settled_offset(time, self.session.vector("v(out)"), self.session.vector("v(ref)"),
-                                        early, late, SETTLE_LIMIT)
+                                        early, late, SETTLE_LIMIT, self.gain)
         return common_mode, offset
 
     def levels(self):
@@ -193,7 +204,7 @@ def staircase_source(levels=None):
 def deck(header, netlist, levels=None):
     code_pins = "\n".join(f"v{name}{bit} {name}{bit}s 0 0\nr{name}{bit} {name}{bit}s {name}{bit} 1k"
                           for name in ("tp", "tn") for bit in range(BITS))
-    pins = " ".join(f"{name}{bit}" for name in ("tp", "tn") for bit in reversed(range(BITS)))
+    pins = "g50 " + " ".join(f"{name}{bit}" for name in ("tp", "tn") for bit in reversed(range(BITS)))
     return f"""* COLSA trim bench
 .include "{header}"
 .include "{netlist}"
@@ -215,6 +226,8 @@ rinn cm inn 1
 vmid mid 0 {TRIM_VDD / 2}
 rload out mid 10k
 cload out mid 20p
+vg50 g50s 0 0
+rg50 g50s g50 1k
 {code_pins}
 xdut inp inn ref out {pins} vdd 0 colsa"""
 
@@ -259,8 +272,16 @@ def characterise(macro, tp, tn):
     figures["offset_held_mv"] = 1e3 * measure.worst(held)
     figures["step_mv"] = 1e3 * measure.worst(steps)
 
+    # The codes found at 20 must hold at 50, where the op amp's offset reaches the pins as (1 + 1/G)
+    # of itself and the network's common-mode error differs with its taps.
     macro.set_temperature(TRIM_TEMP)
     macro.set_supply(TRIM_VDD)
+    macro.set_gain(True)
+    common_mode, offset = macro.sweep()
+    curves["gain_50"] = (common_mode, offset)
+    figures["offset_trim_g50_mv"] = 1e3 * measure.max_abs(offset)
+    macro.set_gain(False)
+
     macro.set_codes(CENTRE, CENTRE)
     common_mode, raw = macro.sweep()
     curves["untrimmed"] = (common_mode, raw)
@@ -292,6 +313,8 @@ def write_curves(path, curves, tp, tn):
     for key, (common_mode, offset) in curves.items():
         if key == "untrimmed":
             name, (celsius, vdd), codes = "untrimmed", (TRIM_TEMP, TRIM_VDD), (CENTRE, CENTRE)
+        elif key == "gain_50":
+            name, (celsius, vdd), codes = "trimmed_g50", (TRIM_TEMP, TRIM_VDD), (tp, tn)
         else:
             name, (celsius, vdd), codes = "trimmed", key, (tp, tn)
         rows += [f"{name},{celsius:g},{vdd:g},{codes[0]},{codes[1]},{volts:.3f},{1e3 * value:.6f}"
@@ -338,7 +361,7 @@ def main(arguments=None):
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
     print(f"sample_cpu_s = {time.process_time() - start:.1f}")
-    for (celsius, vdd), (common_mode, offset) in ((key, curve) for key, curve in curves.items() if key != "untrimmed"):
+    for (celsius, vdd), (common_mode, offset) in ((key, curve) for key, curve in curves.items() if isinstance(key, tuple)):
         worst = int(abs(offset).argmax())
         print(f"held at {celsius:g} C, {vdd:g} V: {1e3 * offset[worst]:+.3f} mV at {common_mode[worst]:.2f} V")
     if options.curve:

@@ -136,7 +136,7 @@ def read_curves(run):
             name, values = fields[0], [float(field) for field in fields[1:]]
         except ValueError:
             raise MissingData(f"line {number} of {path} cannot be read") from None
-        if len(values) != 6 or name not in ("trimmed", "untrimmed"):
+        if len(values) != 6 or name not in ("trimmed", "trimmed_g50", "untrimmed"):
             raise MissingData(f"line {number} of {path} cannot be read")
         celsius, vdd, tp, tn, volts, offset = values
         curves.setdefault((name, celsius, vdd), {"codes": (int(tp), int(tn)), "vcm": [], "offset": []})

@@ -5,11 +5,13 @@ from colsa import trim
 
 
 class SyntheticMacro:
-    """Offset curves chosen per temperature and supply; code 32 gives the untrimmed curve."""
+    """Offset curves chosen per temperature and supply; code 32 gives the untrimmed curve, and G50
+    high the curve at a gain of 50."""
 
-    def __init__(self, curves, untrimmed):
-        self.curves, self.untrimmed = curves, untrimmed
-        self.temperature, self.vdd, self.codes = 25.0, 3.3, (32, 32)
+    def __init__(self, curves, untrimmed, gain_50=None):
+        self.curves, self.untrimmed, self.curve_50 = curves, untrimmed, gain_50
+        self.temperature, self.vdd, self.codes, self.gain_50 = 25.0, 3.3, (32, 32), False
+        self.sweeps_50 = []
 
     def set_temperature(self, celsius):
         self.temperature = celsius
@@ -20,8 +22,15 @@ class SyntheticMacro:
     def set_codes(self, tp, tn):
         self.codes = (tp, tn)
 
+    def set_gain(self, gain_50):
+        self.gain_50 = gain_50
+
     def sweep(self):
         common_mode = numpy.round(numpy.arange(0, self.vdd + 1e-9, trim.SWEEP_STEP), 6)
+        if self.gain_50:
+            self.sweeps_50.append((self.temperature, self.vdd, self.codes))
+            if self.curve_50:
+                return common_mode, self.curve_50(common_mode)
         if self.codes == (32, 32):
             return common_mode, self.untrimmed(common_mode, self.vdd)
         return common_mode, self.curves(self.temperature, self.vdd, common_mode)
@@ -66,3 +75,17 @@ def test_step_ignores_the_rails():
     figures, _ = trim.characterise(SyntheticMacro(curves, lambda common_mode, vdd: common_mode * 0), 40, 20)
     assert figures["step_mv"] == pytest.approx(0.0)
     assert figures["offset_trim_mv"] == pytest.approx(0.8)
+
+
+def test_gain_50_sweeps_once_with_the_trimmed_codes_at_25_c_and_3v3():
+    def curve_50(common_mode):
+        return numpy.where(common_mode > 2.0, -0.35e-3, 0.02e-3)
+
+    macro = build((25.0, 2.7), (-40.0, 3.6))
+    macro.curve_50 = curve_50
+    figures, curves = trim.characterise(macro, 40, 20)
+    assert macro.sweeps_50 == [(25.0, 3.3, (40, 20))]
+    assert figures["offset_trim_g50_mv"] == pytest.approx(0.35)
+    assert figures["offset_raw_mv"] == pytest.approx(2.0)
+    assert not macro.gain_50
+    assert curves["gain_50"][1] == pytest.approx(curve_50(curves["gain_50"][0]))

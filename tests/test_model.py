@@ -326,3 +326,38 @@ def test_trim_deck_climbs_the_given_staircase():
     levels = model.staircase_levels(3.3)
     assert trim.deck("header.spice", "cells.spice", levels).count(trim.staircase_source(levels)) == 1
     assert trim.staircase_source(levels) != trim.staircase_source()
+
+
+# MODEL AT A GAIN OF 50
+
+
+def test_the_model_refers_the_op_amp_offset_to_the_pins_at_either_gain(model_session):
+    # 1 mV at the pins at a gain of 20 is 1 mV 20/21 at the op amp, which reaches the pins at 52 as
+    # 1 mV (1 + 1/52)/(1 + 1/20). The tester reads OUT - REF over its nominal 50.
+    macro = model.ModelMacro(model_session, {"gain": 20.0, "gain_50": 52.0, "vos_p": 1.0e-3, "vos_n": 1.0e-3})
+    assert macro.offset_at(trim.P_POINT) == pytest.approx(1.0e-3, rel=1e-4)
+    macro.set_gain(True)
+    expected = 52.0 / 50.0 * 1.0e-3 * (1 + 1 / 52.0) / (1 + 1 / 20.0)
+    assert macro.offset_at(trim.P_POINT) == pytest.approx(expected, rel=1e-4)
+    macro.set_gain(False)
+    assert macro.offset_at(trim.P_POINT) == pytest.approx(1.0e-3, rel=1e-4)
+
+
+def test_the_model_takes_the_slope_of_the_selected_taps(model_session):
+    macro = model.ModelMacro(model_session, {"gain": 20.0, "gain_50": 50.0, "cm_slope": 20e-6, "cm_slope_50": -60e-6})
+    low, high = 0.2, 3.1
+    assert macro.offset_at(high) - macro.offset_at(low) == pytest.approx(20e-6 * (high - low), rel=1e-3)
+    macro.set_gain(True)
+    assert macro.offset_at(high) - macro.offset_at(low) == pytest.approx(-60e-6 * (high - low), rel=1e-3)
+
+
+@pytest.mark.parametrize("gain_50, expected", [(False, 380e3), (True, 910e3)])
+def test_the_model_pole_follows_g50(model_session, gain_50, expected):
+    macro = model.ModelMacro(model_session, {"gain": 20.0, "gain_50": 50.0, "f_pole": 380e3, "f_pole_50": 910e3})
+    macro.set_gain(gain_50)
+    macro.session.command("alter vreference acmag=1")
+    macro.session.command(f"ac {model.FREQUENCIES}")
+    macro.session.command("let response = mag(v(out) / v(ref))")
+    macro.session.command("let hertz = real(frequency)")
+    found = bandwidth(macro.session.vector("hertz"), macro.session.vector("response"))
+    assert found == pytest.approx(expected, rel=0.02)

@@ -5,7 +5,7 @@ import numpy
 import pytest
 
 from colsa import measure, model, spread, spread_point, trim, trim_yield
-from colsa.ngspice import Session, SimulationError
+from colsa.ngspice import SimulationError
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests/cases/yield"
@@ -70,10 +70,11 @@ def test_core_roles_find_pairs_folding_devices_and_dacs(core):
         assert all(dac.steering[bit] == (clear, set_) for bit in range(6))
 
 
-def test_network_roles_find_four_parallel_and_five_series_units(network):
-    for side in ("p", "n"):
-        parallel, chain = network[side]
-        assert len(parallel) == 4 and len(chain) == 5
+def test_network_roles_find_two_groups_of_four_pieces_and_five_series_units(network):
+    for side, pin in (("p", "INP"), ("n", "INN")):
+        groups, chain = network[side]
+        assert [len(group) for group in groups] == [4, 4] and len(chain) == 5
+        assert {net for device in groups[0] for net in device.nets[:2]} == {pin, f"TAP50{side.upper()}"}
 
 
 def test_instance_paths_follow_the_parents(cells):
@@ -172,7 +173,7 @@ def test_network_slope_agrees_with_nodal_analysis(model_spread):
     deviation = draws * model_spread.sigma
     resistance = {}
     for side, (parallel_draws, parallel, chain_draws, chain) in model_spread.network.items():
-        resistance[side] = (1 / numpy.sum(1 / (parallel * (1 + deviation[parallel_draws]))),
+        resistance[side] = (numpy.sum(1 / numpy.sum(1 / (parallel * (1 + deviation[parallel_draws])), axis=-1)),
                             numpy.sum(chain * (1 + deviation[chain_draws])))
 
     def out(inp, inn, ref):
@@ -370,11 +371,9 @@ def test_a_sweep_that_misses_a_point_fails():
     assert common_mode[-1] == pytest.approx(3.3) and offset == pytest.approx(numpy.full(331, 0.05e-3))
 
 
-def test_the_model_trims_a_known_sample():
-    session = Session()
-    session.command(f"osdi {trim_yield.osdi_path()}")
+def test_the_model_trims_a_known_sample(model_session):
     nominal = {"gain": 20.0, "ho_centre": 1.335, "ho_width": 0.05, "vos_p": 0.0, "vos_n": 0.0}
-    macro = trim_yield.ModelMacro(session, nominal)
+    macro = trim_yield.ModelMacro(model_session, nominal)
     parameters = {"vos_p": 1.0e-3, "vos_n": -0.5e-3}
     parameters.update({f"{pair}_w{bit}": lsb * (1 << bit) for pair, lsb in (("p", 0.13e-3), ("n", 0.11e-3)) for bit in range(6)})
     outcome = trim_yield.trim_sample(macro, 0, parameters, 0.5e-3)
