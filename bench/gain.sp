@@ -34,25 +34,32 @@ Xhigh phigh nhigh outhigh mid g50 code 0 code 0 vdd fixture
 .control
 save v(outlow) v(xlow.inp) v(xlow.inn) v(outmid) v(xmid.inp) v(xmid.inn) v(outhigh) v(xhigh.inp) v(xhigh.inn)
 
-* SWEEP
-* Every point of this sweep needs gmin stepping (Design notes, section Measurement), so the
-* sweep stops 5 mV beyond the end points and takes 5 mV steps. The crossings are interpolated on
-* a straight line.
+* SWEEPS AT BOTH ENDS
+* Every point needs gmin stepping (Design notes, section Measurement), so only the two ends are
+* swept, each over 10 mV in 5 mV steps. OUT then runs from 0.15 V off each rail to about 0.35 V
+* (at 20) or 0.65 V (at 50) off it, which holds the crossing at 0.25 V for an offset of up to
+* 2 mV. The crossings are interpolated on a straight line, and the input is read at the macro
+* pins.
 let supply = @vdd[dc]
 let span = (supply/2 - 0.15)/nominal
-dc vdiff -$&span $&span 5m
-
-* END POINTS
-* The input is read at the macro pins, where OUT crosses 0.25 V and VDD - 0.25 V.
+let inside = span - 10m
+dc vdiff -$&span -$&inside 5m
 let bottom = 0.25
-let top = supply - 0.25
-let pinslow = v(xlow.inp) - v(xlow.inn)
-let pinsmid = v(xmid.inp) - v(xmid.inn)
-let pinshigh = v(xhigh.inp) - v(xhigh.inn)
 foreach case low mid high
-  meas dc in_bottom_$case find pins$case when out$case=$&bottom cross=1
-  meas dc in_top_$case find pins$case when out$case=$&top cross=1
-  let gain = (top - bottom)/(in_top_$case - in_bottom_$case)
+  let pins = v(x{$case}.inp) - v(x{$case}.inn)
+  meas dc in_bottom_$case find pins when out$case=$&bottom cross=1
+end
+
+dc vdiff $&inside $&span 5m
+let top = supply - 0.25
+foreach case low mid high
+  let pins = v(x{$case}.inp) - v(x{$case}.inn)
+  meas dc in_top_$case find pins when out$case=$&top cross=1
+end
+
+* ENDPOINT SLOPE
+foreach case low mid high
+  let gain = (top - 0.25)/(in_top_$case - dc1.in_bottom_$case)
   let error_pct = abs(gain/nominal - 1)*100
   print error_pct
 end
