@@ -4,50 +4,84 @@ COLSA trim DAC span at each pair's trim point, in its own region and at its rail
 .param vdd=3.3
 .param g50=0
 
-* SUPPLY AND CODE LEVELS
+* SUPPLY AND G50
 Vdd vdd 0 {vdd}
 Vmid mid 0 {vdd/2}
-Vhigh high 0 {vdd}
 Vg50 g50 0 {g50*vdd}
+
+* CODE PINS AND COMMON MODE
+* One macro is set to each case in turn by alter on these sources, so the deck holds one copy
+* of the extracted core instead of twelve.
+Vtphigh tphigh 0 {vdd}
+Vtplow tplow 0 0
+Vtnhigh tnhigh 0 0
+Vtnlow tnlow 0 0
+Vcm cm 0 {vdd-0.2}
+Xdut cm cm out mid g50 tphigh tplow tnhigh tnlow vdd fixture
+
+.control
+save v(out)
+let supply = @vdd[dc]
 
 * COMMON MODES
 * The N pair is trimmed 0.2 V below VDD and the P pair 0.2 V above VSS. The N-DAC tail
 * device has least headroom at VDD, the P-DAC tail device at VSS. The mid-range points lie
 * 0.8 V inside the rails, because at 2.7 V mid-supply falls in the handover, where each
 * correction fades with its pair by design.
-Vntrim ntrim 0 {vdd-0.2}
-Vnmid nmid 0 {vdd-0.8}
-Vnrail nrail 0 {vdd}
-Vptrim ptrim 0 0.2
-Vpmid pmid 0 0.8
-Vprail prail 0 0
+let ntrim = supply - 0.2
+let nmid = supply - 0.8
+let nrail = supply
+let ptrim = 0.2
+let pmid = 0.8
+let prail = 0
+
+* RESULTS
+* Each op opens a plot of its own, and a vector made there is lost once the next op runs. The
+* outputs are therefore declared here, in the constant plot, before the first op.
+foreach name ntrim nmid nrail ptrim pmid prail
+  let {$name}0 = 0
+  let {$name}63 = 0
+end
 
 * N-DAC AT CODES 0 AND 63, P CODE 32
-Xntrim0 ntrim ntrim ntrim0 mid g50 high 0 0 0 vdd fixture
-Xntrim63 ntrim ntrim ntrim63 mid g50 high 0 high high vdd fixture
-Xnmid0 nmid nmid nmid0 mid g50 high 0 0 0 vdd fixture
-Xnmid63 nmid nmid nmid63 mid g50 high 0 high high vdd fixture
-Xnrail0 nrail nrail nrail0 mid g50 high 0 0 0 vdd fixture
-Xnrail63 nrail nrail nrail63 mid g50 high 0 high high vdd fixture
+alter vtphigh dc = $&supply
+alter vtplow dc = 0
+foreach point trim mid rail
+  let level = n$point
+  alter vcm dc = $&level
+  alter vtnhigh dc = 0
+  alter vtnlow dc = 0
+  op
+  let n{$point}0 = v(out)
+  alter vtnhigh dc = $&supply
+  alter vtnlow dc = $&supply
+  op
+  let n{$point}63 = v(out)
+end
 
 * P-DAC AT CODES 0 AND 63, N CODE 32
-Xptrim0 ptrim ptrim ptrim0 mid g50 0 0 high 0 vdd fixture
-Xptrim63 ptrim ptrim ptrim63 mid g50 high high high 0 vdd fixture
-Xpmid0 pmid pmid pmid0 mid g50 0 0 high 0 vdd fixture
-Xpmid63 pmid pmid pmid63 mid g50 high high high 0 vdd fixture
-Xprail0 prail prail prail0 mid g50 0 0 high 0 vdd fixture
-Xprail63 prail prail prail63 mid g50 high high high 0 vdd fixture
-
-.control
-op
+alter vtnhigh dc = $&supply
+alter vtnlow dc = 0
+foreach point trim mid rail
+  let level = p$point
+  alter vcm dc = $&level
+  alter vtphigh dc = 0
+  alter vtplow dc = 0
+  op
+  let p{$point}0 = v(out)
+  alter vtphigh dc = $&supply
+  alter vtplow dc = $&supply
+  op
+  let p{$point}63 = v(out)
+end
 
 * SPAN FROM CODE 0 TO CODE 63, INPUT-REFERRED
-let n_span_trim_mv = 1e3*(v(ntrim0) - v(ntrim63))/20
-let n_span_mid_mv = 1e3*(v(nmid0) - v(nmid63))/20
-let n_span_rail_mv = 1e3*(v(nrail0) - v(nrail63))/20
-let p_span_trim_mv = 1e3*(v(ptrim0) - v(ptrim63))/20
-let p_span_mid_mv = 1e3*(v(pmid0) - v(pmid63))/20
-let p_span_rail_mv = 1e3*(v(prail0) - v(prail63))/20
+let n_span_trim_mv = 1e3*(ntrim0 - ntrim63)/20
+let n_span_mid_mv = 1e3*(nmid0 - nmid63)/20
+let n_span_rail_mv = 1e3*(nrail0 - nrail63)/20
+let p_span_trim_mv = 1e3*(ptrim0 - ptrim63)/20
+let p_span_mid_mv = 1e3*(pmid0 - pmid63)/20
+let p_span_rail_mv = 1e3*(prail0 - prail63)/20
 print n_span_trim_mv n_span_mid_mv n_span_rail_mv p_span_trim_mv p_span_mid_mv p_span_rail_mv
 
 * CHANGE OF THE SPAN AWAY FROM THE TRIM POINT
