@@ -502,9 +502,9 @@ def compute(core, network, point):
                         "units": [add(device, "DAC units", threshold_sigma(device)) for device in _units(roles)]}
                  for pair, roles in core.dacs.items()}
     network_terms = {}
-    for side, (groups, chain) in network.items():
-        network_terms[side] = (numpy.array([[add_resistor(device, "network") for device in group] for group in groups]),
-                               numpy.array([[point.resistors[device.name].total for device in group] for group in groups]),
+    for side, (parallel, chain) in network.items():
+        network_terms[side] = (numpy.array([[add_resistor(device, "network") for device in piece] for piece in parallel]),
+                               numpy.array([[point.resistors[device.name].total for device in piece] for piece in parallel]),
                                numpy.array([add_resistor(device, "network") for device in chain]),
                                numpy.array([point.resistors[device.name].total for device in chain]))
     sigma = numpy.array(sigma)

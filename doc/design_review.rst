@@ -5,7 +5,8 @@ The plan was read by reviewers who had only the requirements and the plan. They 
 concrete cases by hand from the kit's model cards and reported each fault with its failing
 case. The plan was fixed before any circuit was drawn. A second reading of the plan and the
 specification later added rows 9 and 10. A reading of the landed schematics and benches, before
-the core was drawn, added rows 11 to 17. The table keeps the result. Rows, benches and
+the core was drawn, added rows 11 to 17, and a reading of the plan for the two mode pins and the
+whole macro drawn added rows 18 to 21. The table keeps the result. Rows, benches and
 figures are the ones named in ``signoff/colsa.toml`` and the specification's limits.
 
 .. list-table::
@@ -165,3 +166,41 @@ figures are the ones named in ``signoff/colsa.toml`` and the specification's lim
        mirror input are drawn once a sample. The yield is printed with its failures, the samples
        that did not converge and its 95 % Clopper-Pearson interval.
      - ``yield`` bench at every corner (trim_yield, a stretch row); ``tests/test_trim_yield.py``
+   * - 18
+     - Tap gates of the gain setting with their bodies at the rails. At ss, -40 C and 2.7 V with
+       the op amp's input at 1.35 to 1.55 V, body effect leaves both devices near threshold, and
+       an NMOS of 10/0.5 beside a PMOS of 20/0.5 reaches 4.5 kOhm, which would put the input
+       pole near the loop crossover.
+     - high
+     - Each gate device's body sits on the op amp's side of the gate, the NMOS in its own
+       isolated p-well and the PMOS in its own n-well, sized for 1 kOhm or less over the op amp's
+       whole input range at ss, -40 C and 2.7 V.
+     - ``tapgate`` bench at every corner (project rows tap_gate_resistance and
+       tap_gate_leakage); ``loop`` bench at both gains at the handover common mode, every corner
+       and the crossings (bandwidth, phase_margin, bandwidth_g50, phase_margin_g50)
+   * - 19
+     - R1 as one series string with a tap. Its ratio sigma would rise about four times, the
+       handover step would fail in about 3 samples in 10, and the 2.47 kOhm piece's heads would
+       move the gain at 50 by 0.25 % at -40 C.
+     - high
+     - R1 stays four parallel strips a side, each cut at the same fraction for the gain-50 tap,
+       with the four cut points joined. R2 stays five units.
+     - ``trim`` bench over its 36 samples at both gains (handover_step, offset_trimmed,
+       offset_trimmed_g50); ``gain`` bench at 50, every corner (gain_error_g50)
+   * - 20
+     - A gain of 50 on the compensation of 20. The closed-loop bandwidth falls to GBW/51, about
+       160 kHz at ss_cold, under the specification's 250 kHz, and a row of 100 kHz would have
+       eased that limit for the new setting.
+     - high
+     - G50 also switches part of each Miller capacitor out, on the GP or GN side of its nulling
+       resistor. bandwidth_g50 holds 250 kHz and phase_margin_g50 60 deg.
+     - ``loop`` bench at 50, every corner (bandwidth_g50, phase_margin_g50); ``gainchange``
+       bench (gain_change)
+   * - 21
+     - CI already took 32 to 37 minutes and a trim sample 111 to 178 s, and the gain of 50 adds a
+       sweep to every trim sample, runs of four benches and new benches, with no time line.
+     - medium
+     - The gain-50 sweep runs in the trim bench's open session with one ``alter`` of G50 and no
+       second search, the ``gain`` bench sweeps only its two ends, and every new bench was timed
+       at one corner before it joined CI. The README keeps a budget table.
+     - CI wall time; the README's budget table
