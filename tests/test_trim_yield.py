@@ -168,7 +168,7 @@ def test_one_dac_unit_moves_only_its_segment_and_the_mid_scale_offset(model_spre
 
 
 def test_network_slope_agrees_with_nodal_analysis(model_spread):
-    draws = only(model_spread, {"XR2P3": 2.0, "XR1N2": -1.0})
+    draws = only(model_spread, {"XR2P3": 2.0, "XR1N2A": -1.0, "XR1P4B": 1.5})
     values = model_spread.parameters(draws)
     deviation = draws * model_spread.sigma
     resistance = {}
