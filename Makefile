@@ -1,7 +1,7 @@
 CONFIG := signoff/colsa.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
-BENCHES := trim gain loop swing iq noise function startup dac step dacloop tapgate model yield
+BENCHES := trim gain loop swing iq noise function startup dac step dacloop gainchange tapgate model yield
 LEAVES := $(wildcard netlist/colsa_*.sp)
 CORE_GDS := build/gds/colsa_core.gds
 MODEL := build/colsa.osdi

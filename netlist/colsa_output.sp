@@ -19,10 +19,31 @@ XMNS2 VAN VAN AN1 AN1 sky130_fd_pr__nfet_g5v0d10v5 w=6 l=1 ad=1.74 as=1.74 pd=12
 XMPB VAN VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ 5 uA
 
 * MILLER COMPENSATION
-XCCP OUT ZP sky130_fd_pr__cap_mim_m3_1 w=28.4 l=28.4  $ 1.65 pF, 60 deg at ff_hot with the extracted core
+* G50 cuts XCSP and XCSN off at the resistor's end, so the loop crosses over at a gain of 50 near
+* where it does at 20. The plate of XCSN is then held at AN1, the idle level of GN, so that
+* reconnecting it kicks GN little. The plate of XCSP is held at VDD instead, see XSWP1.
+XCCP OUT ZP sky130_fd_pr__cap_mim_m3_1 w=18.6 l=18.6  $ 0.7 pF alone at a gain of 50, 2.2 times the GBW
+XCSP OUT SP sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ 0.98 pF, 1.68 pF with XCCP, 0.05 pF over the old total for the switches
 XRZP ZP GP VSS sky130_fd_pr__res_high_po w=1.41 l=4  $ 1 kOhm, about 1/gm of the output devices
-XCCN OUT ZN sky130_fd_pr__cap_mim_m3_1 w=28.4 l=28.4  $ 1.65 pF
+* XSWP1 and XSWP2 sit in a well of their own on SP, because with the body on VDD they leave 2 to
+* 5 kOhm at ss_cold. When open, SP is held at VDD, so neither junction to that well can conduct:
+* with the well on ZP and SP held at AP1, GP falling with OUT high at a gain of 50 forward-biased
+* SP into the well, loaded AP1 and cost 50 mV of swing_high at ff_hot.
+XSWP1 SP G50BUF ZP SP sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58  $ 130 Ohm for the pair at ss_cold
+XSWP2 SP G50BUF ZP SP sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58
+XHLP SP G50B VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCCN OUT ZN sky130_fd_pr__cap_mim_m3_1 w=18.6 l=18.6  $ 0.7 pF
+XCSN OUT SN sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ 0.98 pF
 XRZN ZN GN VSS sky130_fd_pr__res_high_po w=1.41 l=4  $ 1 kOhm
+XSWN1 SN G50B ZN VSS sky130_fd_pr__nfet_g5v0d10v5 w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58  $ as wide as XSWP, so the two kicks move GP and GN apart and not OUT
+XSWN2 SN G50B ZN VSS sky130_fd_pr__nfet_g5v0d10v5 w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58
+XHLN SN G50BUF AN1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* GAIN SELECT
+XIBP G50B G50 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XIBN G50B G50 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XIDP G50BUF G50B VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XIDN G50BUF G50B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * WIRE LOAD ESTIMATES
 Cw_gp GP VSS 10f
@@ -32,4 +53,10 @@ Cw_van VAN VSS 5f
 Cw_ap1 AP1 VSS 3f
 Cw_an1 AN1 VSS 3f
 Cw_out OUT VSS 20f
+Cw_zp ZP VSS 100f  $ mostly the well of XSWP1 and XSWP2
+Cw_zn ZN VSS 5f
+Cw_sp SP VSS 15f
+Cw_sn SN VSS 15f
+Cw_g50b G50B VSS 5f
+Cw_g50buf G50BUF VSS 5f
 .ends colsa_output
