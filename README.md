@@ -1,10 +1,11 @@
 # COLSA
 
 COLSA is a current-sense amplifier hard macro for a microcontroller on SKY130. It amplifies the
-voltage across an external shunt by 20 and adds it to a reference, from a 2.7 V to 3.6 V supply,
-with the shunt anywhere from ground to the rail, from -40 C to 125 C:
+voltage across an external shunt by 20, or by 50 with the pin G50 high, and adds it to a
+reference, from a 2.7 V to 3.6 V supply, with the shunt anywhere from ground to the rail, from
+-40 C to 125 C:
 
-    OUT = REF + 20 (INP - INN)
+    OUT = REF + G (INP - INN),  G = 20 (G50 low) or 50 (G50 high)
 
 Its op amp has a rail-to-rail input made of an NMOS and a PMOS pair, both in weak inversion. A
 current switch hands the tail current from the P pair to the N pair as the common mode rises. Each
@@ -14,17 +15,19 @@ trimmed offset stays flat. The trim codes are pins, set at wafer sort by the tri
 `colsa/trim.py`. Every device is a 5 V g5v0d10v5 MOS, res_high_po or cap_mim_m3_1.
 
 ```
-             R1 = 6 k        R2 = 120 k
- INP ──────/\/\/───┬──────/\/\/──────────── REF
-                   │ VIP
- INN ──────/\/\/───┼───┬──/\/\/────────────────────┐
-                   │   │ VIN                       │
-              ┌────▼───▼──────────┐ GP  ┌───────────────┐
+             2.47 k    3.53 k          R2 = 120 k
+ INP ──────/\/\/──┬──/\/\/──┬──────/\/\/──────────── REF
+               TAP50P    TAP20P
+                  └─ ─┬─ ─┘ gate selected by G50
+                      │ VIP
+ INN ── (the same, TAP50N and TAP20N) ──────────────────┐
+                      │  │ VIN                          │
+              ┌───────▼──▼────────┐ GP  ┌───────────────┐
  TP5..TP0 ───►│ colsa_core        ├────►│ colsa_output  ├──┴── OUT
  TN5..TN0 ───►│ P pair, N pair,   │ GN  │ class-AB,     │
-              │ handover, 2 DACs, ├────►│ Miller C, Rz  │
-              │ summing cascode   │     └───────▲───────┘
-              └─────────▲─────────┘             │
+              │ handover, 2 DACs, ├────►│ Miller C, Rz, │◄── G50
+              │ summing cascode   │     │ switched part │
+              └─────────▲─────────┘     └───────▲───────┘
                         │ VBP VBN VSW           │
                   ┌─────┴─────────┐             │
                   │ colsa_bias    ├─────────────┘
@@ -38,12 +41,14 @@ trimmed offset stays flat. The trim codes are pins, set at wafer sort by the tri
 |---|---|---|
 | colsa_bias | `netlist/colsa_bias.sp` | Weak-inversion beta multiplier (1 uA, PTAT) with start-up, cascoded copies, VBP VBN VSW |
 | colsa_core | `netlist/colsa_core.sp` | Both input pairs, tail, handover switch and 5 to 6 mirror, both DACs with low-voltage mirror inputs, steering switches and code inverters, folded summing cascode with a floating replica |
-| colsa_output | `netlist/colsa_output.sp` | Floating class-AB pair, two translinear stacks, common-source output devices, Miller capacitors with nulling resistors |
-| colsa_network | `netlist/colsa_network.sp` | res_high_po difference network, R1 = 4 units in parallel, R2 = 5 in series, each side |
+| colsa_output | `netlist/colsa_output.sp` | Floating class-AB pair, two translinear stacks, common-source output devices, Miller capacitors with nulling resistors, of which G50 switches 0.98 pF a side out (1.68 pF at 20, 0.7 pF at 50) |
+| colsa_network | `netlist/colsa_network.sp` | res_high_po difference network, R1 = 4 strips in parallel, each cut at 21/51 for the gain-50 tap, R2 = 5 units in series, each side; a transmission gate a side from the selected tap to the op amp's input, its devices in wells of their own on the op amp's side |
 | colsa_opamp, colsa | `netlist/colsa_opamp.sp`, `netlist/colsa.sp` | Parents that the benches include |
 
-The top subcircuit is `colsa INP INN REF OUT TP5 TP4 TP3 TP2 TP1 TP0 TN5 TN4 TN3 TN2 TN1 TN0 VDD VSS`.
-Trim codes are offset binary with 32 at the centre. Raising either code lowers the offset at the pins.
+The top subcircuit is `colsa INP INN REF OUT G50 TP5 TP4 TP3 TP2 TP1 TP0 TN5 TN4 TN3 TN2 TN1 TN0 VDD VSS`.
+G50 and the code pins take VDD logic levels. Trim codes are offset binary with 32 at the centre.
+Raising either code lowers the offset at the pins. The parts are trimmed at a gain of 20, and the
+same codes hold at 50.
 
 ## Layout
 
@@ -172,11 +177,13 @@ again with `make build`. Each patch begins by saying that it is a deliberate tes
 
 ## Use
 
-    make          # builds and runs the whole sign-off
-    make test     # runs the tests of the project's own measurements and trim procedure
+    make test     # installs the Python packages, builds, and runs the project's own tests
+    make          # installs and builds as needed, then runs the whole sign-off on every configuration
 
-`make BENCH` (trim, gain, loop, swing, iq, noise, function, startup, dac, step, dacloop, model,
-yield) runs one bench at tt, and `make plots` draws the datasheet's plots from a whole sign-off run.
+Both commands install the packages of `requirements.txt` with pip and build the GDS of the core
+and the compiled model, so they work from a fresh clone. `make BENCH` (trim, gain, loop, swing,
+iq, noise, function, startup, dac, step, dacloop, gainchange, tapgate, model, yield) runs one
+bench at tt, and `make plots` draws the datasheet's plots from a whole sign-off run.
 `python3 -m colsa.trim --process tt --seed 3 --curve` trims one mismatch sample outside the sign-off
 and prints its codes, figures and offset curve.
 
@@ -185,8 +192,9 @@ libngspice, OpenVAF, Magic, Netgen and KLayout. The last line of a sign-off run 
 and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
 `signoff/pending`, the one list of open items, which CI prints.
 
-CI (`.ci/run`) installs the Python packages in `requirements.txt`, builds, runs the tests and the
-whole sign-off on every configuration in `signoff/`, and fails on SIGNOFF FAIL or ERROR of any.
+CI (`.ci/run`) checks that the tools are installed and runs `make test`, then `make`. The second
+runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, and fails on
+SIGNOFF FAIL or ERROR of any, or on a sign-off that exits with an error.
 
 ## Trim procedure
 
@@ -197,7 +205,8 @@ then TN at VDD - 0.2 V, each ending with the better of two neighbouring codes, a
 offset at mid-supply. A search converges when its residual is within one LSB (0.11 mV) and its
 code is neither 0 nor 63. The trim bench then sweeps the common mode from 0 to VDD in 50 mV steps
 at every supply and temperature of the grid (2.7, 3.3, 3.6 V by -40, 25, 125 C), with the codes
-held, and once more untrimmed.
+held, then once at a gain of 50 at 25 C and 3.3 V with the same codes (G50 set by one `alter`, no
+second search, offset read as (V(OUT) - V(REF))/50), and once more untrimmed at 20.
 
 The session sets ngspice's HSPICE compatibility mode, which the kit's models need and which the
 sign-off tool sets for its decks. Every operating point of the macro needs gmin stepping, because
