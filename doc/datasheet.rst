@@ -2,8 +2,9 @@ COLSA datasheet
 ===============
 
 COLSA is a current-sense amplifier hard macro on SKY130. It amplifies the voltage across an
-external shunt by 20 and adds it to a reference, OUT = REF + 20 (INP - INN), from a supply of 2.7
-to 3.6 V and from -40 to 125 C, with the shunt anywhere from ground to the rail. Its op amp has a
+external shunt by 20, or by 50 with G50 high, and adds it to a reference,
+OUT = REF + G (INP - INN), from a supply of 2.7 to 3.6 V and from -40 to 125 C, with the shunt
+anywhere from ground to the rail. Its op amp has a
 rail-to-rail input of an N pair and a P pair, and a current switch hands the tail current from
 the P pair to the N pair as the common mode rises. Each pair has its own 6-bit trim DAC, which
 steers a fraction of that pair's tail current, so each correction fades with its pair across the
@@ -31,7 +32,10 @@ Pins
      - Output reference, usually VDD / 2 from a low-impedance source.
    * - OUT
      - output
-     - REF + 20 (INP - INN), rated into 10 kOhm and 20 pF to mid-supply.
+     - REF + G (INP - INN), rated into 10 kOhm and 20 pF to mid-supply.
+   * - G50
+     - input
+     - Gain select, G = 50 when high and 20 when low. CMOS levels (VSS or VDD).
    * - TP5 to TP0
      - input
      - P-pair trim code, TP5 the MSB. CMOS levels (VSS or VDD), held after trim.
@@ -46,7 +50,12 @@ Pins
      - Ground.
 
 Both codes are offset binary with 32 at the centre, where the DAC adds no correction. Raising
-either code lowers the offset at the pins by about 0.11 mV a step, input-referred.
+either code lowers the offset at the pins by about 0.11 mV a step, input-referred, at a gain of 20.
+
+INP and INN see the same resistance at both gains. G50 moves the op amp's inputs from one tap of
+the network to the other and switches part of the compensation out, so the bandwidth and the
+phase margin stay about the same at 50 as at 20. OUT reaches its new value within 0.5 % a few
+microseconds after G50 changes, either way. The codes trimmed at 20 hold at 50.
 
 Electrical characteristics
 --------------------------
@@ -247,8 +256,9 @@ at VDD / 2 and INP and INN tied to one common-mode source. The offset is read as
 5. With both codes set, read the offset at mid-supply (1.65 V).
 
 The part passes when each search ends within one step (0.11 mV) of zero at a code other than 0
-or 63, and the offset at mid-supply is within 0.5 mV. The sequence takes at most 15 readings.
-The codes are then held on the pins, and no retrim follows over supply or temperature.
+or 63, and the offset at mid-supply is within 0.5 mV. The sequence takes at most 15 readings,
+all with G50 low. The codes are then held on the pins, and no retrim follows over supply,
+temperature or gain.
 
 Area
 ----

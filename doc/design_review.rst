@@ -152,9 +152,11 @@ figures are the ones named in ``signoff/colsa.toml`` and the specification's lim
      - A nulling resistor swapped with its Miller capacitor moves the phase margin by under 0.1
        degree, since the zero sits near 100 MHz, so such a planted fault would not be caught.
      - high
-     - The planted loop fault enters one Miller capacitor at half its area.
+     - The planted loop fault enters one side's Miller capacitor at half its area (both of its
+       parts, since G50 switches one of them).
      - the circuit fault ``tests/faults/miller_half.patch`` in ``signoff/colsa.toml``, caught by
-       phase_margin (56.0 deg at ff_hot on the patched copy, ``signoff sim`` of ``loop``)
+       phase_margin (55.8 deg at ff_hot on the patched copy of the gain-50 output stage, ``signoff
+       sim`` of ``loop``, 2026-12-26)
    * - 17
      - A yield bench cannot see the trim bench's samples, a sigma from 3 to 12 samples is 21 to
        50 % uncertain, independent draws lose the terms that several parameters share (a DAC tail

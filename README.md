@@ -172,7 +172,7 @@ again with `make build`. Each patch begins by saying that it is a deliberate tes
 | Patch | Configuration | Slip | Caught by |
 |---|---|---|---|
 | `tests/faults/npair_well_to_vss.patch` | `signoff/colsa_core.toml` | The N pair's p-well tap strapped to VSS in the layout script | LVS |
-| `tests/faults/miller_half.patch` | `signoff/colsa.toml` | The N-side Miller capacitor entered at half its area | phase_margin |
+| `tests/faults/miller_half.patch` | `signoff/colsa.toml` | Both parts of the N-side Miller capacitor, the one that stays and the one that G50 switches out, entered at half their area | phase_margin |
 | `tests/faults/ndac_msb_short.patch` | `signoff/colsa.toml` | The N-DAC's MSB segment drawn and listed with 30 units in place of 32, in the schematic and the layout script alike | n_dac_dnl, as the model computes it from the transistors' segment weights |
 
 ## Use
