@@ -71,8 +71,9 @@ model's rows:
 Typical is the median of the samples at tt for rows with mismatch samples and the worst case at
 tt for the others. The output is loaded with 10 kOhm and 20 pF to mid-supply. Every bench
 simulates the drawn core's extraction (Magic, capacitance only) with the schematics of the bias
-block, the output stage and the network. Every figure is from the CI run of 2026-12-25 at commit
-18e160f (COLSA, section Results), read from its run folders.
+block, the output stage and the network. Every figure is from the CI run of 2026-12-26 at commit
+7262450 (COLSA, section Results), read from its run folders. Rows at 50 are measured with G50
+high and the codes trimmed at 20.
 
 .. list-table::
    :header-rows: 1
@@ -87,28 +88,36 @@ block, the output stage and the network. Every figure is from the CI run of 2026
      - Worst at
      - From
    * - Offset after trim, 25 C and 3.3 V, common mode 0 to VDD (offset_trimmed)
-     - 0.026
-     - 0.077
-     - 0.150
+     - 0.019
+     - 0.059
+     - 0.144
      - at most 0.5
      - mV
-     - ss_cold sample 9
+     - tt sample 9
      - extracted core
-   * - Offset with the codes held, every supply and temperature (offset_held, offset_held_stretch)
-     - 0.131
-     - 0.257
-     - 0.558
-     - at most 2.0 (stretch 1.0)
-     - mV
-     - ff_hot sample 8, common mode at VDD, 125 C, 3.6 V
-     - extracted core
-   * - Offset step across the handover after trim, 25 C (handover_step)
-     - 0.045
-     - 0.123
-     - 0.230
-     - at most 0.3
+   * - Offset at a gain of 50 with the codes trimmed at 20, 25 C and 3.3 V (offset_trimmed_g50)
+     - 0.021
+     - 0.054
+     - 0.139
+     - at most 0.5
      - mV
      - tt sample 9
+     - extracted core
+   * - Offset with the codes held, every supply and temperature (offset_held, offset_held_stretch)
+     - 0.108
+     - 0.175
+     - 0.301
+     - at most 2.0 (stretch 1.0)
+     - mV
+     - tt sample 8
+     - extracted core
+   * - Offset step across the handover after trim, 25 C (handover_step)
+     - 0.029
+     - 0.083
+     - 0.237
+     - at most 0.3
+     - mV
+     - tt sample 12
      - extracted core
    * - Trim converged, 1 = yes (trim_converged)
      - 1
@@ -119,52 +128,76 @@ block, the output stage and the network. Every figure is from the CI run of 2026
      - 1 in all 36 samples
      - extracted core
    * - Offset before trim, codes 32 (offset_untrimmed, printed)
-     - 0.298
-     - 0.665
-     - 1.178
+     - 0.133
+     - 0.323
+     - 1.009
      - none
      - mV
-     - ss_cold sample 9
+     - ff_hot sample 12
      - extracted core
    * - Gain error, OUT from 0.25 V to VDD - 0.25 V (gain_error)
-     - 0.0044
+     - 0.0003
      - 0.039
-     - 0.130
+     - 0.119
+     - at most 1
+     - %
+     - ff_hot
+     - extracted core
+   * - Gain error at 50 (gain_error_g50)
+     - 0.0016
+     - 0.098
+     - 0.326
      - at most 1
      - %
      - ff_hot
      - extracted core
    * - Closed-loop -3 dB bandwidth into 20 pF (bandwidth)
-     - 384
-     - 535
-     - 1008
+     - 356
+     - 498
+     - 968
+     - at least 250
+     - kHz
+     - ss_cold
+     - extracted core
+   * - Closed-loop -3 dB bandwidth at 50 (bandwidth_g50)
+     - 334
+     - 463
+     - 892
      - at least 250
      - kHz
      - ss_cold
      - extracted core
    * - Loop phase margin into 20 pF (phase_margin)
-     - 63.9
-     - 67.2
-     - 75.9
+     - 63.8
+     - 67.3
+     - 76.2
      - at least 60
      - deg
      - ff_hot
      - extracted core
-   * - Output low level (swing_low)
+   * - Loop phase margin at 50 (phase_margin_g50)
+     - 67.1
+     - 70.1
+     - 77.5
+     - at least 60
+     - deg
+     - ff_hot
+     - extracted core
+   * - Output low level (swing_low, swing_low_g50)
      - 0.021
      - 0.027
      - 0.036
      - at most 0.1
      - V
-     - ff_hot
+     - ff_hot, either gain
      - extracted core
-   * - Output high level below VDD (swing_high)
+   * - Output high level below VDD (swing_high, swing_high_g50)
      - 0.032
      - 0.037
      - 0.045
      - at most 0.1
      - V
-     - ff_hot
+     - ff_hot, either gain
      - extracted core
    * - Quiescent supply current, tt only (supply_current)
      -
@@ -175,52 +208,68 @@ block, the output stage and the network. Every figure is from the CI run of 2026
      - tt
      - extracted core
    * - Input-referred noise at 10 kHz (noise, stretch)
-     - 20.8
-     - 27.3
-     - 29.8
+     - 21.0
+     - 27.5
+     - 30.0
+     - at most 35
+     - nV/rtHz
+     - ff_hot
+     - extracted core
+   * - Input-referred noise at 10 kHz at 50 (noise_g50, stretch)
+     - 17.8
+     - 24.4
+     - 26.6
      - at most 35
      - nV/rtHz
      - ff_hot
      - extracted core
    * - Gain error of the whole macro in transient through the handover (function_typical, function_corners)
-     - 0.0003
-     - 0.045
-     - 0.132
+     - 0.0024
+     - 0.040
+     - 0.137
      - at most 1
      - %
      - ff_hot
      - extracted core
    * - Start-up after a supply ramp of 1 us or 1 ms (startup)
      - 0
-     - 3.6
-     - 4.8
+     - 3.4
+     - 4.7
      - at most 50
      - us
      - ss_cold
      - extracted core
+   * - Settling within 0.5 % after G50 changes, either way (gain_change)
+     - 0.65
+     - 1.68
+     - 2.30
+     - at most 20
+     - us
+     - ss_cold
+     - extracted core
    * - Common-mode step of 0 V to VDD and back in 100 ns, OUT from 3 us after each edge (cm_step_recovery)
-     - 0.425
-     - 0.425
-     - 0.477
-     - at most 0.5
+     - 0.423
+     - 0.423
+     - 0.522
+     - at most 0.5, missed
      - mV
      - ss_cold
      - extracted core
    * - Model against the transistors, offset over common mode at 21 points (model_agreement)
-     - 0.010
-     - 0.020
-     - 0.034
+     - 0.008
+     - 0.023
+     - 0.037
      - at most 0.2
      - mV
-     - ss_cold sample 3
+     - ss_cold sample 1
      - model against the extracted core
    * - DAC differential non-linearity at its trim point (p_dac_dnl, n_dac_dnl)
-     - 0.047
-     - 0.094
-     - 0.137
+     - 0.041
+     - 0.235
+     - 0.414
      - at most 1
      - LSB
-     - P-DAC, ss_cold sample 3
+     - N-DAC, ss_cold sample 1
      - model, weights from the extracted core
    * - Trim yield over 500 drawn samples (trim_yield, stretch)
      - 100
@@ -234,9 +283,13 @@ block, the output stage and the network. Every figure is from the CI run of 2026
 A start-up time of 0 means that OUT was already within 1 % of its ideal value when the supply
 reached 90 % of its final value (the 1 ms ramp). The held offset is largest with the common mode
 at the top rail when hot, where the N pair has the least drain headroom. The common-mode step
-misses its 0.5 mV at one crossing of the ranges, ff at 125 C and 3.6 V with high resistors and
-capacitors (1.103 mV, Design notes, section Crossings). The project's rows on the DACs' headroom
-and input loops concern the inside of the core and are left out here.
+misses its 0.5 mV at ss_cold since the Miller switches were added (0.522 mV, 0.477 mV before), and
+at one crossing of the ranges, ff at 125 C and 3.6 V with high resistors and capacitors
+(1.112 mV, Design notes, sections Output stage and Layout). The gain change settles within
+0.5 % of OUT's new distance from REF. When G50 rises, OUT first steps the wrong way by up to
+45 mV for less than a microsecond at a common mode of 0.1 V. The project's rows on the DACs'
+headroom and input loops and on the tap gates concern the inside of the macro and are left out
+here.
 
 Trim procedure
 --------------
@@ -264,7 +317,7 @@ Area
 ----
 
 The drawn core measures 929.8 um by 342.6 um, a bounding box of 318,514 um2 (core_area in the
-CI run at commit 18e160f). The bias block, the output stage and the network are still
+CI run at commit 7262450). The bias block, the output stage and the network are still
 schematics, so the macro's own area is not known yet.
 
 .. figure:: colsa_core_layout.png
@@ -275,8 +328,8 @@ schematics, so the macro's own area is not known yet.
 Plots
 -----
 
-The plots were drawn by ``doc/plots.py`` from the run folders of the CI run of 2026-12-25 at
-commit 18e160f, and ``make plots`` draws them again from any whole sign-off run. Each plot finds
+The plots were drawn by ``doc/plots.py`` from the run folders of the CI run of 2026-12-26 at
+commit 7262450, and ``make plots`` draws them again from any whole sign-off run. Each plot finds
 its own run: the trim sample at tt with the largest held offset, the loop run with the lowest
 phase margin and the step run with the largest deviation.
 
@@ -284,18 +337,19 @@ phase margin and the step run with the largest deviation.
    :width: 100%
 
    Offset against common mode, before and after trim at 25 C and 3.3 V, and after trim with the
-   codes held over supply and temperature. Sample 5 at tt (codes 31 and 38, 0.092 mV after trim,
-   0.387 mV held, 0.734 mV before trim).
+   codes held over supply and temperature. Sample 8 at tt (codes 32 and 29, 0.046 mV after trim,
+   0.301 mV held, 0.285 mV before trim).
 
 .. figure:: loop_gain.png
    :width: 100%
 
    Loop gain and phase of the six cases at ff_hot, the corner with the lowest phase margin
-   (63.9 deg at 545 kHz with 20 pF and a common mode of VDD - 0.1 V).
+   (63.8 deg at 523 kHz with 20 pF and a common mode of VDD - 0.1 V, at a gain of 20).
 
 .. figure:: cm_step.png
    :width: 100%
 
    OUT after each edge of a common-mode step, input-referred against its settled value, at
-   ss_cold, the corner with the largest deviation from 3 us after an edge (0.477 mV on the falling
-   edge with TP at 63 and TN at 0, against 0.425 mV at tt and 0.434 mV at ff_hot).
+   ss_cold, the corner with the largest deviation from 3 us after an edge (0.522 mV on the falling
+   edge with TP at 63 and TN at 0, over the 0.5 mV of cm_step_recovery, against 0.423 mV at tt
+   and 0.431 mV at ff_hot).

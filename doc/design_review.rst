@@ -73,7 +73,7 @@ figures are the ones named in ``signoff/colsa.toml`` and the specification's lim
        The time of one sample is recorded with the trim bench.
      - CI wall time; ``sample_cpu_s`` printed by the ``trim`` bench. Every operating point of
        the macro needs gmin stepping, so the sweeps now run as transient staircases. A sample on
-       the extracted core still takes 127 to 162 s (CI run at commit 18e160f), so the budget is missed and listed in
+       the extracted core still takes 184 to 308 s (CI run at commit 7262450), so the budget is missed and listed in
        ``signoff/pending``
    * - 8
      - With a 1 ms supply ramp and REF at VDD/2, OUT settles to 1 % of its final value only

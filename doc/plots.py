@@ -111,10 +111,17 @@ def case_names(run):
     deck = run / "run.sp"
     if not deck.is_file():
         raise MissingData(f"{deck} is missing")
-    match = re.search(r"(?m)^\s*foreach\s+case\s+(.+)$", deck.read_text())
-    if not match:
-        raise MissingData(f"{deck} has no foreach line of cases")
-    return match[1].split()
+    text = deck.read_text()
+    cases = re.search(r"(?m)^\s*foreach\s+case\s+(.+)$", text)
+    if cases:
+        return cases[1].split()
+
+    # The loop deck names each case by its load and then its common mode.
+    loads = re.search(r"(?m)^\s*foreach\s+load\s+(.+)$", text)
+    points = re.search(r"(?m)^\s*foreach\s+point\s+(.+)$", text)
+    if not loads or not points:
+        raise MissingData(f"{deck} has no foreach line of cases, nor of loads and common modes")
+    return [load + point for load in loads[1].split() for point in points[1].split()]
 
 
 def label(run):

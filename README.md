@@ -85,64 +85,105 @@ script, and LVS must catch it.
 
 ## Results
 
-The figures below come from the CI run of 2026-12-25 at commit 18e160f (a clean clone with an empty
-HOME, `.ci/run`, 32 min 24 s on 8 cores), at the three corners of the specification's limits (tt 3.3 V
-25 C; ss_cold ss 2.7 V -40 C with high passives; ff_hot ff 3.6 V 125 C with low passives), with 12
+The figures below come from the CI run of 2026-12-26 at commit 7262450 (a clean clone with an empty
+HOME, `.ci/run`, 46 min 23 s on 8 cores), at the three corners of the specification's limits (tt 3.3 V 25 C;
+ss_cold ss 2.7 V -40 C with high passives; ff_hot ff 3.6 V 125 C with low passives), with 12
 mismatch samples a corner for the trim rows and 3 for the model's rows. Every bench simulates the
 extracted core (Magic, capacitance only) with the schematics of the bias block, the output stage
 and the network, which keep their estimated wire loads. The sign-off tool's status column reads
 "met on the schematic" because those three blocks are schematics. Worst values over corners,
-common modes and samples are given. A trim sample took 127 to 162 s of one core, a model run 53
-to 79 s and a yield run of 500 samples 15 to 17 s.
+common modes and samples are given. Rows at a gain of 50 are the project's own and run the same
+benches with G50 high, except gain_change, which toggles G50 itself.
 
-| Row | Limit | Worst | Where | From |
-|---|---|---|---|---|
-| offset_trimmed | 0.5 mV | 0.150 mV | ss_cold sample 9 | extracted core |
-| offset_held | 2.0 mV | 0.558 mV | ff_hot sample 8, common mode at VDD, 125 C, 3.6 V | extracted core |
-| offset_held_stretch (stretch) | 1.0 mV | 0.558 mV | ff_hot sample 8 | extracted core |
-| handover_step | 0.3 mV | 0.230 mV | tt sample 9 | extracted core |
-| trim_converged | 1 | 1 in all 36 samples | | extracted core |
-| offset_untrimmed (printed) | | 1.178 mV | ss_cold sample 9 | extracted core |
-| gain_error | 1 % | 0.130 % | ff_hot | extracted core |
-| bandwidth | 250 kHz | 384 kHz | ss_cold | extracted core |
-| phase_margin | 60 deg | 63.9 deg | ff_hot | extracted core |
-| swing_low | 0.1 V | 0.036 V | ff_hot | extracted core |
-| swing_high | 0.1 V | 0.045 V | ff_hot | extracted core |
-| supply_current (tt only) | 400 uA | 181 uA | tt | extracted core |
-| noise (stretch) | 35 nV/rtHz | 29.8 nV/rtHz | ff_hot | extracted core |
-| function_typical | 1 % | 0.045 % | tt | extracted core |
-| function_corners | 1 % | 0.132 % | ff_hot | extracted core |
-| startup | 50 us | 4.8 us | ss_cold | extracted core |
-| n_dac_headroom (project row) | 5 % | 1.74 % | ss_cold | extracted core |
-| p_dac_headroom (project row) | 5 % | 1.58 % | ff_hot | extracted core |
-| cm_step_recovery (project row) | 0.5 mV | 0.477 mV | ss_cold | extracted core |
-| p_dac_loop_margin (project row) | 55 deg | 68.3 deg | ss_cold | extracted core |
-| n_dac_loop_margin (project row) | 55 deg | 67.7 deg | ff_hot | extracted core |
-| model_agreement | 0.2 mV | 0.034 mV | ss_cold sample 3 | model against the extracted core |
-| p_dac_dnl (project row) | 1 LSB | 0.137 LSB | ss_cold sample 3 | model, weights from the extracted core |
-| n_dac_dnl (project row) | 1 LSB | 0.132 LSB | ss_cold sample 1 | model, weights from the extracted core |
-| trim_yield (stretch) | 99 % | 100 % of 500 (95 % interval 99.26 to 100 %) | every corner | model, spreads from the schematic core |
-| core_area (printed) | | 318,514 um2 | bounding box of the drawn core | drawn core |
+| Row | Gain | Limit | Worst | Where | From | Run |
+|---|---|---|---|---|---|---|
+| offset_trimmed | 20 | 0.5 mV | 0.144 mV | tt sample 9 | extracted core | CI at 7262450 |
+| offset_trimmed_g50 (project row) | 50, codes from 20 | 0.5 mV | 0.139 mV | tt sample 9 | extracted core | CI at 7262450 |
+| offset_held | 20 | 2.0 mV | 0.301 mV | tt sample 8 | extracted core | CI at 7262450 |
+| offset_held_stretch (stretch) | 20 | 1.0 mV | 0.301 mV | tt sample 8 | extracted core | CI at 7262450 |
+| handover_step | 20 | 0.3 mV | 0.237 mV | tt sample 12 | extracted core | CI at 7262450 |
+| trim_converged | 20 | 1 | 1 in all 36 samples | | extracted core | CI at 7262450 |
+| offset_untrimmed (printed) | 20 | | 1.009 mV | ff_hot sample 12 | extracted core | CI at 7262450 |
+| gain_error | 20 | 1 % | 0.119 % | ff_hot | extracted core | CI at 7262450 |
+| gain_error_g50 (project row) | 50 | 1 % | 0.326 % | ff_hot | extracted core | CI at 7262450 |
+| bandwidth | 20 | 250 kHz | 356 kHz | ss_cold | extracted core | CI at 7262450 |
+| bandwidth_g50 (project row) | 50 | 250 kHz | 334 kHz | ss_cold | extracted core | CI at 7262450 |
+| phase_margin | 20 | 60 deg | 63.8 deg | ff_hot | extracted core | CI at 7262450 |
+| phase_margin_g50 (project row) | 50 | 60 deg | 67.1 deg | ff_hot | extracted core | CI at 7262450 |
+| swing_low | 20 | 0.1 V | 0.036 V | ff_hot | extracted core | CI at 7262450 |
+| swing_low_g50 (project row) | 50 | 0.1 V | 0.036 V | ff_hot | extracted core | CI at 7262450 |
+| swing_high | 20 | 0.1 V | 0.045 V | ff_hot | extracted core | CI at 7262450 |
+| swing_high_g50 (project row) | 50 | 0.1 V | 0.045 V | ff_hot | extracted core | CI at 7262450 |
+| supply_current (tt only) | 20 | 400 uA | 181 uA | tt | extracted core | CI at 7262450 |
+| noise (stretch) | 20 | 35 nV/rtHz | 30.0 nV/rtHz | ff_hot | extracted core | CI at 7262450 |
+| noise_g50 (stretch, project row) | 50 | 35 nV/rtHz | 26.6 nV/rtHz | ff_hot | extracted core | CI at 7262450 |
+| function_typical | 20 | 1 % | 0.040 % | tt | extracted core | CI at 7262450 |
+| function_corners | 20 | 1 % | 0.137 % | ff_hot | extracted core | CI at 7262450 |
+| startup | 20 | 50 us | 4.7 us | ss_cold | extracted core | CI at 7262450 |
+| gain_change (project row) | 20 to 50 and back | 20 us | 2.3 us | ss_cold | extracted core | CI at 7262450 |
+| tap_gate_resistance (project row) | both | 1 kOhm | 693 Ohm | ss_cold | network schematic alone | CI at 7262450 |
+| tap_gate_leakage (project row) | both | 1 nA | 0.86 nA | ff_hot | network schematic alone | CI at 7262450 |
+| n_dac_headroom (project row) | 20 | 5 % | 1.74 % | ss_cold | extracted core | CI at 7262450 |
+| p_dac_headroom (project row) | 20 | 5 % | 1.58 % | ff_hot | extracted core | CI at 7262450 |
+| cm_step_recovery (project row) | 20 | 0.5 mV | 0.522 mV, open | ss_cold | extracted core | CI at 7262450 |
+| p_dac_loop_margin (project row) | 20 | 55 deg | 68.3 deg | ss_cold | extracted core | CI at 7262450 |
+| n_dac_loop_margin (project row) | 20 | 55 deg | 67.7 deg | ff_hot | extracted core | CI at 7262450 |
+| model_agreement | 20 | 0.2 mV | 0.037 mV | ss_cold sample 1 | model against the extracted core | CI at 7262450 |
+| p_dac_dnl (project row) | 20 | 1 LSB | 0.267 LSB | ss_cold sample 3 | model, weights from the extracted core | CI at 7262450 |
+| n_dac_dnl (project row) | 20 | 1 LSB | 0.414 LSB | ss_cold sample 1 | model, weights from the extracted core | CI at 7262450 |
+| trim_yield (stretch) | 20 | 99 % | 100 % of 500 (95 % interval 99.26 to 100 %) | every corner | model, spreads from the schematic core | CI at 7262450 |
+| core_area (printed) | | | 318,514 um2 | bounding box of the drawn core | drawn core | CI at 7262450 |
 
-The CI runs at commits 5cbe068 and 5252d38, which only share code between the model and yield
-benches (the trim and model decks are byte-identical, and the yield bench's handover fit is
-weighted as the model bench's), gave every figure of the table again, in 35 min 10 s and
-36 min 17 s. In the second a trim sample took 111 to 178 s of one core and a model run 83 to
-105 s.
+The models configuration, `signoff/colsa.toml`, ended SIGNOFF OPEN, with both planted circuit
+faults caught: its only failing item is cm_step_recovery at ss_cold, 0.522 mV against 0.5 mV,
+which the switched Miller compensation costs (0.477 mV before it) and which stands in
+`signoff/pending` with three recorded attempts. The core's own configuration,
+`signoff/colsa_core.toml`, ended SIGNOFF PASS: DRC clean in KLayout and Magic, LVS matched, its
+planted layout fault caught, and phase_margin_extracted met at every corner. The mismatch draws
+follow the device count, so adding devices to the network and the output stage draws other
+samples than the earlier runs, and the DNL and offset figures cannot be compared sample by
+sample. The `swing` figures now come from a transient shown settled, because at ss_cold its
+operating point had come from ngspice's transient fallback with the code pins at 0 (design notes,
+section Measurement).
 
-The models configuration, `signoff/colsa.toml`, ended SIGNOFF PASS, with both planted circuit
-faults caught. The core's own configuration, `signoff/colsa_core.toml`, ended SIGNOFF PASS: DRC clean in
-KLayout and Magic, LVS matched, its planted layout fault caught, and the row
-phase_margin_extracted met with 63.9 deg at ff_hot. The
-held offset is largest with the common mode at the top rail when hot, where the N pair has the
-least drain headroom (design notes, section Input stage, N pair in triode near the top rail when
-hot). In that run ngspice found one operating point of the
-`swing` bench only by its transient fallback, which the sign-off tool reports as a note and which
-was not looked into further. Two items stay open in `signoff/pending`: cm_step_recovery at the
-crossing of ff, 125 C and 3.6 V with high passives (1.103 mV), and the time of a trim sample
-against the plan's budget of one minute.
+Open in `signoff/pending`: cm_step_recovery at ss_cold; the same row at the crossing of ff,
+125 C and 3.6 V with high passives (1.112 mV, set by the high resistors); the `swing` bench's
+settling check at ss_cold with 3.6 V at a gain of 50; and the time of a trim sample and of the
+whole CI against their budgets.
 
 The COLSA datasheet gives these rows with least and typical values, the trim procedure and plots.
+
+## Budget
+
+The times below come from the same CI run, read from the file times of each run's folder (one
+ngspice or command run on one core each, eight at a time). Core minutes add up every run of a
+bench, and the wall span runs from its first start to its last end, among the other benches.
+New benches and settings were first timed at one corner with `signoff sim`: `gainchange` took
+4.5 to 5.5 minutes, `tapgate` 3 s, `loop` 1 to 1.5 minutes at either gain and `gain` 2.5 minutes
+for both gains at tt.
+
+| Bench | Corners | Samples or settings | Runs | Core minutes | Longest run (min) | Wall span (min) |
+|---|---|---|---|---|---|---|
+| trim | 3 | 12 | 36 | 149.1 | 5.2 | 21.0 |
+| model | 3 | 3 | 9 | 29.0 | 3.7 | 5.8 |
+| gain | 3 | gains 20 and 50 | 6 | 17.0 | 3.9 | 14.0 |
+| step | 3 | | 3 | 16.6 | 5.6 | 5.9 |
+| gainchange | 3 | | 3 | 14.0 | 4.8 | 4.8 |
+| dacloop | 3 | | 3 | 8.2 | 3.0 | 3.1 |
+| loop | 3 | gains 20 and 50 | 6 | 7.7 | 1.6 | 13.2 |
+| startup | 3 | | 3 | 5.7 | 2.1 | 2.1 |
+| swing | 3 | gains 20 and 50 | 6 | 3.7 | 0.8 | 11.7 |
+| noise | 3 | gains 20 and 50 | 6 | 3.3 | 0.7 | 11.1 |
+| dac | 3 | | 3 | 2.4 | 0.8 | 1.2 |
+| function | 3 | | 3 | 2.1 | 0.7 | 0.8 |
+| yield | 3 | 500 model samples | 3 | 1.8 | 0.6 | 0.8 |
+| iq | tt | | 1 | 0.3 | 0.3 | 0.3 |
+| tapgate | 3 | | 3 | 0.1 | 0.0 | 0.1 |
+
+A trim sample took 184 to 308 s of one core (sample_cpu_s) against the plan's minute, and a model
+run 170 to 219 s. The spec check of `signoff/colsa.toml` took 2136 s, its two planted faults
+478 s, and `signoff/colsa_core.toml` about 3 minutes (DRC 44 s, LVS 15 s, extraction 13 s, its loop bench 108 s, its fault 18 s). The whole of `.ci/run` took 46 min 23 s against
+the aim of 40 minutes, which stays open in `signoff/pending` with the trim sample's time.
 
 ## Model
 
@@ -157,7 +198,11 @@ the op amp's input common mode with the centre and width of the handover. Each D
 segment weights, so a DAC whose segments are not binary behaves as the transistors do. Each
 pair's own offset has a slope over common mode and a bend near the rail that takes its
 headroom, and hands over on a logistic of its own. The network adds a common-mode slope against
-REF (its ratio mismatch).
+REF (its ratio mismatch). G50 selects a gain, a pole and a slope of its own (gain_50, f_pole_50,
+cm_slope_50), and the pairs' and DACs' offsets, which are the op amp's referred to the pins at 20,
+reach the pins as (1 + 1/G) of the op amp's own at either gain. The model bench reads the three
+from the transistors with G50 high (the network's nodes at three operating points and an ac run),
+and model_agreement compares the curves at 20.
 
 | Bench | Rows | What it does |
 |---|---|---|
@@ -222,8 +267,9 @@ The bench prints the time of a sample as `sample_cpu_s`. On the schematic, tt, s
 one core with the staircase against 196 s by separate operating points, with the same figures
 (standalone runs of 2026-12-25 at commit d774423). With the drawn core's extraction, `signoff sim`
 of `trim` at tt without mismatch took 91 s, and the same sample by separate operating points 793 s.
-In the CI run at commit 18e160f a sample took 127 to 162 s of one core over the three corners,
-against the plan's budget of one minute, which stays open in `signoff/pending`.
+In the CI run at commit 7262450 a sample took 184 to 308 s of one core over the three corners,
+against the plan's budget of one minute, which stays open in `signoff/pending` (design notes,
+section Measurement, Trim samples slower in CI).
 
 ## Documents
 
