@@ -1,6 +1,7 @@
 CONFIG := signoff/colsa.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
 BENCHES := trim gain loop swing iq noise function startup dac step dacloop gainchange tapgate model yield
 LEAVES := $(wildcard netlist/colsa_*.sp)
 CORE_GDS := build/gds/colsa_core.gds
@@ -8,7 +9,6 @@ MODEL := build/colsa.osdi
 SHELL := bash
 
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
-export PIP_ROOT_USER_ACTION := ignore
 
 .PHONY: all build signoff test plots $(BENCHES)
 
@@ -16,13 +16,17 @@ all: build signoff
 
 build: build/requirements.ok build/netlists.ok $(CORE_GDS) $(MODEL)
 
-build/requirements.ok: requirements.txt
-	mkdir -p build
+# The python3 first on PATH makes the environment, because Debian's own refuses pip outside one
+# (PEP 668). Everything below, the command benches included, runs its interpreter.
+$(VENV)/pyvenv.cfg:
+	rm -rf $(VENV)
+	python3 -m venv $(VENV) || { rm -rf $(VENV); exit 1; }
+
+build/requirements.ok: requirements.txt $(VENV)/pyvenv.cfg
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 	touch $@
 
-build/netlists.ok: $(CONFIG) signoff/colsa.limits.toml $(LEAVES) netlist/colsa.sp
-	mkdir -p build
+build/netlists.ok: $(CONFIG) signoff/colsa.limits.toml $(LEAVES) netlist/colsa.sp | build/requirements.ok
 	signoff validate $(CONFIG)
 	$(PYTHON) -m colsa.netcheck $(LEAVES) netlist/colsa.sp
 	touch $@
