@@ -10,6 +10,10 @@ SHELL := bash
 
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
+# The kit's place when the environment gives none, as signoff assumes too. The standalone trim
+# header of the tests reads it.
+export PDK_ROOT ?= /opt/pdk
+
 .PHONY: all build signoff test plots $(BENCHES)
 
 all: build signoff
