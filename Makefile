@@ -63,7 +63,7 @@ signoff: build
 test: build
 	$(PYTHON) -m pytest -q tests
 
-plots:
+plots: build/requirements.ok
 	$(PYTHON) doc/plots.py build/signoff/colsa
 
 $(BENCHES): build
