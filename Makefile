@@ -21,7 +21,8 @@ all: build signoff
 build: build/requirements.ok build/netlists.ok $(CORE_GDS) $(MODEL)
 
 # The python3 first on PATH makes the environment, because Debian's own refuses pip outside one
-# (PEP 668). Everything below, the command benches included, runs its interpreter.
+# (PEP 668). Every Python step here, and the command benches of signoff/colsa.toml, run its
+# interpreter.
 $(VENV)/pyvenv.cfg:
 	rm -rf $(VENV)
 	python3 -m venv $(VENV) || { rm -rf $(VENV); exit 1; }
