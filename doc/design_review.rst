@@ -125,7 +125,8 @@ figures are the ones named in ``signoff/colsa.toml`` and the specification's lim
        (caught by LVS); the circuit fault ``tests/faults/ndac_msb_short.patch`` in
        ``signoff/colsa.toml``, which draws the N-DAC's MSB segment with 30 units in both the
        schematic and the layout script, is built again, and is caught by the model's DNL (project
-       row n_dac_dnl; 2.05 LSB at tt on the patched copy, ``signoff sim`` of ``model``)
+       row n_dac_dnl_typical at tt without mismatch, since row 24; 2.05 LSB on the patched copy,
+       ``signoff run`` of the faults at commit c9e7bed)
    * - 13
      - Magic writes one device a stripe, so the extraction holds several times the schematic's
        devices and every trim operating point costs in proportion. CI could reach an hour or more.

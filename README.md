@@ -206,7 +206,7 @@ and model_agreement compares the curves at 20.
 
 | Bench | Rows | What it does |
 |---|---|---|
-| `model` (`colsa/model.py`) | model_agreement, p_dac_dnl, n_dac_dnl | At its corner and sample, reads every parameter from the transistors (each pair's offset and segment weights at its trim point from 14 operating points, the network's gain and slope from its own nodes, the handover from the N-DAC's share over common mode, the pairs' bends from the curve at code 32, the pole and swing from an ac run and two operating points), trims the transistors with `colsa/trim.py`, and prints the largest difference of the model's and the transistors' offset curves at 21 common modes from 0 to VDD with the trimmed codes. The model then steps each DAC through its 64 codes at its trim point and prints its DNL. |
+| `model` (`colsa/model.py`) | model_agreement, p_dac_dnl, n_dac_dnl, n_dac_dnl_typical | At its corner and sample, reads every parameter from the transistors (each pair's offset and segment weights at its trim point from 14 operating points, the network's gain and slope from its own nodes, the handover from the N-DAC's share over common mode, the pairs' bends from the curve at code 32, the pole and swing from an ac run and two operating points), trims the transistors with `colsa/trim.py`, and prints the largest difference of the model's and the transistors' offset curves at 21 common modes from 0 to VDD with the trimmed codes. The model then steps each DAC through its 64 codes at its trim point and prints its DNL. |
 | `yield` (`colsa/trim_yield.py`) | trim_yield (stretch) | Draws 500 samples of the model's parameters, runs the trim search of `colsa/trim.py` on each with the model in ngspice, and prints the share whose trimmed offset stays within 0.5 mV from 0 to 3.3 V at 25 C, with its failures, the samples that did not converge and the 95 % Clopper-Pearson interval. The spreads come from an operating point of the schematic core at the corner and the kit's matching coefficients, with the devices found by their nets (`colsa/spread.py`). The folding sources and each DAC's tail device and mirror input are drawn once a sample, so they act on every parameter that they share. |
 
 ## Planted faults
@@ -218,27 +218,34 @@ again with `make build`. Each patch begins by saying that it is a deliberate tes
 |---|---|---|---|
 | `tests/faults/npair_well_to_vss.patch` | `signoff/colsa_core.toml` | The N pair's p-well tap strapped to VSS in the layout script | LVS |
 | `tests/faults/miller_half.patch` | `signoff/colsa.toml` | Both parts of the N-side Miller capacitor, the one that stays and the one that G50 switches out, entered at half their area | phase_margin |
-| `tests/faults/ndac_msb_short.patch` | `signoff/colsa.toml` | The N-DAC's MSB segment drawn and listed with 30 units in place of 32, in the schematic and the layout script alike | n_dac_dnl, as the model computes it from the transistors' segment weights |
+| `tests/faults/ndac_msb_short.patch` | `signoff/colsa.toml` | The N-DAC's MSB segment drawn and listed with 30 units in place of 32, in the schematic and the layout script alike | n_dac_dnl_typical (tt, no mismatch, one model run), as the model computes it from the transistors' segment weights; 2.05 LSB on the patched copy (signoff run of the faults at commit c9e7bed) |
 
 ## Use
 
-    make test     # installs the Python packages, builds, and runs the project's own tests
-    make          # installs and builds as needed, then runs the whole sign-off on every configuration
+    make test     # makes the virtual environment, builds, and runs the project's own tests
+    make          # builds as needed, then runs the whole sign-off on every configuration
 
-Both commands install the packages of `requirements.txt` with pip and build the GDS of the core
-and the compiled model, so they work from a fresh clone. `make BENCH` (trim, gain, loop, swing,
-iq, noise, function, startup, dac, step, dacloop, gainchange, tapgate, model, yield) runs one
-bench at tt, and `make plots` draws the datasheet's plots from a whole sign-off run.
-`python3 -m colsa.trim --process tt --seed 3 --curve` trims one mismatch sample outside the sign-off
-and prints its codes, figures and offset curve.
+The first `make` creates a virtual environment in `build/venv` with the `python3` first on PATH
+and installs the packages of `requirements.txt` there, because Debian's own Python refuses pip
+outside one (PEP 668) and needs the package `python3-venv` to make one. The tests, the layout
+script, `doc/plots.py` and the trim, model and yield benches all run `build/venv/bin/python`, so
+they do not depend on PATH. Both commands also build the GDS of the core and the compiled model,
+so they work from a fresh clone. Remove `build/` to make the environment again after changing
+`python3`. `make BENCH` (trim, gain, loop, swing, iq, noise, function, startup, dac, step,
+dacloop, gainchange, tapgate, model, yield) runs one bench at tt, and `make plots` draws the
+datasheet's plots from a whole sign-off run. `build/venv/bin/python -m colsa.trim --process tt
+--seed 3 --curve` trims one mismatch sample outside the sign-off and prints its codes, figures
+and offset curve (with `PDK_ROOT` set, which make takes as `/opt/pdk` when it is unset).
 
 The project needs `signoff`, the sign-off command of this workplace, together with ngspice and
 libngspice, OpenVAF, Magic, Netgen and KLayout. The last line of a sign-off run is its verdict,
 and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
 `signoff/pending`, the one list of open items, which CI prints.
 
-CI (`.ci/run`) checks that the tools are installed and runs `make test`, then `make`. The second
-runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, and fails on
+CI (`.ci/run`) runs with `PATH=/usr/local/bin:/usr/bin:/bin`, as a fresh account has it, so that
+a Python earlier on another PATH cannot hide a missing step. It installs `python3-venv` where it
+is missing, checks that the tools are installed and runs `make test`, then `make`. The second runs
+`signoff run` on every configuration in `signoff/`, prints `signoff/pending`, and fails on
 SIGNOFF FAIL or ERROR of any, or on a sign-off that exits with an error.
 
 ## Trim procedure
