@@ -83,3 +83,25 @@ def settled_offset(time, out, ref, early, late, limit, gain=GAIN):
         raise MeasurementError(f"level {level} has not settled: its offset moved {1e6 * drift[level]:.3g} uV "
                                f"from {early[level]:.6g} s to {late[level]:.6g} s, more than {1e6 * limit:.3g} uV")
     return after
+
+
+def interpolation_error(common_mode, values, kept):
+    """Largest distance of a curve from the straight lines through its kept points, and where.
+
+    The kept points are a subset of the curve's own common modes and hold both ends. Extremes read
+    on the kept points alone differ from the full curve's by no more than this distance.
+    """
+    common_mode, values, kept = _array(common_mode, "common mode"), _array(values, "offset"), _array(kept, "kept levels")
+    if common_mode.shape != values.shape:
+        raise MeasurementError(f"the common mode has {common_mode.size} points and the offset {values.size}")
+    if numpy.any(numpy.diff(common_mode) <= 0) or numpy.any(numpy.diff(kept) <= 0):
+        raise MeasurementError("the common mode does not rise from point to point")
+    index = numpy.searchsorted(common_mode, kept)
+    index = numpy.minimum(index, common_mode.size - 1)
+    if numpy.any(numpy.abs(common_mode[index] - kept) > 1e-9):
+        raise MeasurementError("a kept level is not a point of the curve")
+    if index[0] != 0 or index[-1] != common_mode.size - 1:
+        raise MeasurementError("the kept levels do not hold both ends of the curve")
+    distance = numpy.abs(values - numpy.interp(common_mode, kept, values[index]))
+    worst = int(distance.argmax())
+    return float(distance[worst]), float(common_mode[worst])

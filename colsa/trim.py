@@ -47,6 +47,14 @@ MAX_STEP = HOLD / 4
 SETTLE_LIMIT = 1e-6       # V input-referred from the settling read to the last, a tenth of 0.01 mV
 FOLLOW_LIMIT = 1e-6       # V, largest error of the common mode against its level
 LEVELS = int(round(max(SUPPLIES) / SWEEP_STEP)) + 1
+
+# STAIRCASE LEVELS
+# The offset curve moves fast only near the rails and from where the N pair begins to conduct to the
+# end of the handover, and those stretches keep every SWEEP_STEP. Elsewhere one pair works alone and
+# the curve is smooth, so only multiples of COARSE_STEP are kept there.
+RAIL_BAND = 0.3           # V from either rail
+HANDOVER = (0.7, 1.8)     # V above VSS
+COARSE_STEP = 0.2
 SWEEP_METHODS = ("staircase", "points")
 CURVES_FILE = "offset_curves.csv"   # in the work folder
 
@@ -100,6 +108,7 @@ class Macro:
         self.method = method
         self.session = session or Session()
         self.session.load(deck(header, netlist, levels))
+        self.loaded_levels = numpy.asarray(SWEEP_STEP * numpy.arange(LEVELS) if levels is None else levels, dtype=float)
         self.vdd = None
         self.codes = None
         self.gain_50 = False
@@ -159,6 +168,7 @@ class Macro:
         """
         common_mode = self.levels()
         early, late = staircase_reads(len(common_mode))
+        self.load_staircase(common_mode)
         self.session.command("alter vcm dc=0")
 
         # Stop half a ramp after the last read, so that rounding of the stop time cannot cut it off.
@@ -176,8 +186,35 @@ class Macro:
         return common_mode, offset
 
     def levels(self):
-        points = int(round(self.vdd / SWEEP_STEP))
-        return numpy.round(numpy.arange(points + 1) * SWEEP_STEP, 6)
+        return sweep_levels(self.vdd)
+
+    def load_staircase(self, levels):
+        """Give the common-mode source a staircase that begins with the levels. ngspice cuts a
+        command at about 1 kB, so the corners go into a vector one at a time and alter takes it."""
+        levels = numpy.asarray(levels, dtype=float)
+        if numpy.array_equal(levels, self.loaded_levels[:len(levels)]):
+            return
+        numbers = [number for corner in staircase_corners(levels) for number in corner]
+        self.session.command(f"let staircase = vector({len(numbers)})")
+        for index, number in enumerate(numbers):
+            self.session.command(f"let staircase[{index}] = {number}")
+        self.session.command("alter @vcm[pwl] = staircase")
+        self.loaded_levels = levels
+
+
+def sweep_levels(vdd):
+    """Common-mode levels from 0 to VDD: every SWEEP_STEP near the rails and through the handover,
+    every COARSE_STEP between them."""
+    if not 0 < vdd <= max(SUPPLIES) + 1e-9:
+        raise ValueError(f"no staircase for a supply of {vdd} V")
+    points = int(round(vdd / SWEEP_STEP))
+    if abs(points * SWEEP_STEP - vdd) > 1e-9:
+        raise ValueError(f"a supply of {vdd} V is not a multiple of {SWEEP_STEP} V")
+    every = numpy.round(numpy.arange(points + 1) * SWEEP_STEP, 6)
+    near_rail = (every <= RAIL_BAND + 1e-9) | (every >= vdd - RAIL_BAND - 1e-9)
+    handover = (every >= HANDOVER[0] - 1e-9) & (every <= HANDOVER[1] + 1e-9)
+    coarse = numpy.abs(every / COARSE_STEP - numpy.round(every / COARSE_STEP)) < 1e-6
+    return every[near_rail | handover | coarse]
 
 
 def staircase_reads(count):
@@ -188,15 +225,20 @@ def staircase_reads(count):
     return start + EARLY * HOLD, start + HOLD
 
 
+def staircase_corners(levels):
+    """Time and level of each corner of the staircase, as the source's text gives them."""
+    early, late = staircase_reads(len(levels))
+    start = late - HOLD
+    return [(f"{moment:.9g}", f"{volts:.6g}") for index, volts in enumerate(levels)
+            for moment in (start[index], early[index], late[index])]
+
+
 def staircase_source(levels=None):
     """The common-mode source: a dc value for operating points and a rising staircase for tran,
     through the given levels or else every SWEEP_STEP from 0 V."""
     if levels is None:
         levels = SWEEP_STEP * numpy.arange(LEVELS)
-    early, late = staircase_reads(len(levels))
-    start = late - HOLD
-    corners = [f"{moment:.9g} {volts:.6g}" for index, volts in enumerate(levels)
-               for moment in (start[index], early[index], late[index])]
+    corners = [" ".join(corner) for corner in staircase_corners(levels)]
     rows = [" ".join(corners[index:index + 6]) for index in range(0, len(corners), 6)]
     return f"vcm cm 0 dc {P_POINT} pwl(\n+ " + "\n+ ".join(rows) + ")"
 
@@ -210,6 +252,7 @@ def deck(header, netlist, levels=None):
 .include "{netlist}"
 .include "{ROOT / 'netlist/colsa_opamp.sp'}"
 .include "{ROOT / 'netlist/colsa.sp'}"
+.option klu
 * Plain Newton iteration from the initial guess fails on the macro's weak-inversion branches
 * (Design notes, section Measurement), so each operating point starts with gmin stepping.
 .option noopiter
@@ -309,7 +352,7 @@ def standalone_netlist(folder):
 
 def write_curves(path, curves, tp, tn):
     """Every offset curve of a sample, one row per common-mode level, in mV."""
-    rows = ["curve,temp_c,vdd_v,tp_code,tn_code,vcm_v,offset_mv"]
+    rows = [CURVES_HEADER]
     for key, (common_mode, offset) in curves.items():
         if key == "untrimmed":
             name, (celsius, vdd), codes = "untrimmed", (TRIM_TEMP, TRIM_VDD), (CENTRE, CENTRE)
@@ -322,6 +365,42 @@ def write_curves(path, curves, tp, tn):
     pathlib.Path(path).write_text("\n".join(rows) + "\n")
 
 
+CURVES_HEADER = "curve,temp_c,vdd_v,tp_code,tn_code,vcm_v,offset_mv"
+
+
+def read_curves(path):
+    """The curves of a file that write_curves wrote, by name, temperature and supply, in V."""
+    lines = pathlib.Path(path).read_text().splitlines()
+    if not lines or lines[0] != CURVES_HEADER:
+        raise measure.MeasurementError(f"{path} does not begin with the header {CURVES_HEADER}")
+    points = {}
+    for number, line in enumerate(lines[1:], 2):
+        fields = line.split(",")
+        try:
+            if len(fields) != 7:
+                raise ValueError
+            name, celsius, vdd, volts, millivolts = fields[0], float(fields[1]), float(fields[2]), float(fields[5]), float(fields[6])
+        except ValueError:
+            raise measure.MeasurementError(f"{path}, line {number} is not a curve point: {line!r}") from None
+        points.setdefault((name, celsius, vdd), []).append((volts, 1e-3 * millivolts))
+    if not points:
+        raise measure.MeasurementError(f"{path} holds no curve")
+    return {key: tuple(numpy.array(column) for column in zip(*rows)) for key, rows in points.items()}
+
+
+def coarse_error(curves):
+    """For each curve on the full SWEEP_STEP grid, how far it leaves the straight lines through the
+    levels that sweep_levels keeps, and where. Largest first."""
+    errors = []
+    for (name, celsius, vdd), (common_mode, offset) in curves.items():
+        if len(common_mode) != int(round(vdd / SWEEP_STEP)) + 1:
+            raise measure.MeasurementError(f"the {name} curve at {celsius:g} C and {vdd:g} V has {len(common_mode)} "
+                                           f"levels, not every {SWEEP_STEP} V")
+        distance, where = measure.interpolation_error(common_mode, offset, sweep_levels(vdd))
+        errors.append((distance, where, name, celsius, vdd))
+    return sorted(errors, reverse=True)
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(description="Trim the COLSA input pairs and print the offset figures.")
     parser.add_argument("--bench", action="store_true", help="run as the sign-off command bench ($SIGNOFF_HEADER, $SIGNOFF_NETLIST)")
@@ -331,7 +410,19 @@ def main(arguments=None):
     parser.add_argument("--curve", action="store_true", help="print the trimmed offset curve at 25 C and 3.3 V")
     parser.add_argument("--sweep", choices=SWEEP_METHODS, default="staircase",
                         help="common-mode sweep by one transient staircase or by separate operating points")
+    parser.add_argument("--coarse-error", nargs="+", metavar="CSV",
+                        help="read curves swept on the full grid and print how far each leaves its kept levels")
     options = parser.parse_args(arguments)
+
+    if options.coarse_error:
+        try:
+            errors = [(error, str(path)) for path in options.coarse_error for error in coarse_error(read_curves(path))]
+        except (OSError, measure.MeasurementError, ValueError) as error:
+            print(f"coarse error failed: {error}", file=sys.stderr)
+            return 1
+        for (distance, where, name, celsius, vdd), path in sorted(errors, reverse=True):
+            print(f"{1e3 * distance:.4f} mV at {where:.2f} V, {name} {celsius:g} C {vdd:g} V, {path}")
+        return 0
 
     if options.bench:
         header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]

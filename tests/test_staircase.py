@@ -112,12 +112,20 @@ class StaircaseSession:
 
     def load(self, deck):
         match = re.search(r"^vcm cm 0 dc \S+ pwl\((.*?)\)", deck, re.S | re.M)
-        numbers = numpy.array(match.group(1).replace("+", " ").split(), dtype=float)
+        self.source(numpy.array(match.group(1).replace("+", " ").split(), dtype=float))
+
+    def source(self, numbers):
         self.corners, self.levels = numbers[0::2], numbers[1::2]
 
     def command(self, text):
         self.commands.append(text)
-        if text.startswith("tran "):
+        if match := re.fullmatch(r"let staircase = vector\((\d+)\)", text):
+            self.staircase = numpy.full(int(match.group(1)), numpy.nan)
+        elif match := re.fullmatch(r"let staircase\[(\d+)\] = (\S+)", text):
+            self.staircase[int(match.group(1))] = float(match.group(2))
+        elif text == "alter @vcm[pwl] = staircase":
+            self.source(self.staircase)
+        elif text.startswith("tran "):
             stop = float(text.split()[2])
             time = numpy.union1d(numpy.linspace(0, stop, 4001), self.corners[self.corners <= stop])
             common_mode = numpy.interp(time, self.corners, self.levels)
@@ -136,15 +144,32 @@ def macro_on(session, vdd=3.3):
     return macro
 
 
-@pytest.mark.parametrize("vdd, count", [(2.7, 55), (3.3, 67), (3.6, 73)])
-def test_staircase_sweep_reads_every_level_from_rail_to_rail(vdd, count):
+@pytest.mark.parametrize("vdd", trim.SUPPLIES)
+def test_staircase_sweep_reads_every_level_from_rail_to_rail(vdd):
     macro = macro_on(StaircaseSession(lambda volts: 0.1e-3 - 0.2e-3 * (volts > 1.2) + 1e-5 * volts), vdd)
     common_mode, offset = macro.sweep()
-    assert len(common_mode) == count
+    assert common_mode == pytest.approx(trim.sweep_levels(vdd), abs=1e-12)
     assert common_mode[-1] == pytest.approx(vdd)
     expected = 0.1e-3 - 0.2e-3 * (common_mode > 1.2) + 1e-5 * common_mode
     assert offset == pytest.approx(expected, abs=1e-12)
     assert "alter vcm dc=0" in macro.session.commands
+
+
+def test_each_supply_loads_its_own_staircase_once():
+    macro = macro_on(StaircaseSession(lambda volts: 1e-5 * volts), 2.7)
+    for vdd in (2.7, 3.6, 3.6, 2.7, 2.7):
+        macro.set_supply(vdd)
+        common_mode, _ = macro.sweep()
+        assert common_mode[-1] == pytest.approx(vdd)
+    assert macro.session.commands.count("alter @vcm[pwl] = staircase") == 3
+
+
+def test_a_staircase_that_the_deck_already_begins_with_is_not_loaded_again():
+    session = StaircaseSession(lambda volts: 1e-5 * volts)
+    macro = trim.Macro("header", "netlist", session, method="staircase", levels=trim.sweep_levels(3.3))
+    macro.set_supply(3.3)
+    macro.sweep()
+    assert not any(command.startswith("let staircase") for command in session.commands)
 
 
 def test_a_common_mode_that_leaves_its_staircase_fails():
