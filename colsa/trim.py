@@ -226,11 +226,16 @@ def staircase_reads(count):
 
 
 def staircase_corners(levels):
-    """Time and level of each corner of the staircase, as the source's text gives them."""
-    early, late = staircase_reads(len(levels))
+    """Time and level of each corner of the staircase, as the source's text gives them.
+
+    A level has no corner at its settling read. Every corner is a breakpoint, after which ngspice
+    cuts the time step to a tenth and takes several points to grow it back, so the settling read
+    is interpolated between time points instead.
+    """
+    _, late = staircase_reads(len(levels))
     start = late - HOLD
     return [(f"{moment:.9g}", f"{volts:.6g}") for index, volts in enumerate(levels)
-            for moment in (start[index], early[index], late[index])]
+            for moment in (start[index], late[index])]
 
 
 def staircase_source(levels=None):
