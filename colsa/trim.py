@@ -51,9 +51,13 @@ LEVELS = int(round(max(SUPPLIES) / SWEEP_STEP)) + 1
 # STAIRCASE LEVELS
 # The offset curve moves fast only near the rails and from where the N pair begins to conduct to the
 # end of the handover, and those stretches keep every SWEEP_STEP. Elsewhere one pair works alone and
-# the curve is smooth, so only multiples of COARSE_STEP are kept there.
+# the curve is smooth, so only multiples of COARSE_STEP are kept there. On the full grid the curves
+# come within 1 uV of the straight lines through the kept levels from 1.5 V at -40 C, 1.55 V at
+# 25 C and 1.7 V at 125 C, and stay within 1.3 uV everywhere (--coarse-error on 198 curves of
+# signoff sim of trim at cad3639: tt and ss_cold samples 1 to 8, ff_hot samples 1 and 2). The
+# handover's stretch ends 0.1 V above the latest of these.
 RAIL_BAND = 0.3           # V from either rail
-HANDOVER = (0.7, 1.8)     # V above VSS
+HANDOVER = (0.7, 1.8)     # V above VSS; the N pair conducts from 0.7 V at 125 C
 COARSE_STEP = 0.2
 SWEEP_METHODS = ("staircase", "points")
 CURVES_FILE = "offset_curves.csv"   # in the work folder
