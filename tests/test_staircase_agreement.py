@@ -1,14 +1,21 @@
 import numpy
+import pytest
 
-from colsa import trim
+from colsa import measure, trim
 
 LIMIT = 0.01e-3           # V input-referred at every level
+FIGURE_LIMIT = 0.005e-3   # V, offset and step figures of the coarse staircase against the full grid
 
 
-def test_staircase_agrees_with_separate_operating_points(tmp_path):
+@pytest.fixture(scope="module")
+def macro(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("staircase")
+    header, netlist = trim.standalone_header(folder, "tt", 3), trim.standalone_netlist(folder)
+    return trim.Macro(header, netlist, method="staircase")
+
+
+def test_staircase_agrees_with_separate_operating_points(macro):
     # Full-scale codes in opposite directions, because the DAC inputs lag the most there.
-    header, netlist = trim.standalone_header(tmp_path, "tt", 3), trim.standalone_netlist(tmp_path)
-    macro = trim.Macro(header, netlist, method="staircase")
     macro.set_temperature(trim.TRIM_TEMP)
     macro.set_supply(trim.TRIM_VDD)
     macro.set_codes(trim.TOP, 0)
@@ -21,3 +28,23 @@ def test_staircase_agrees_with_separate_operating_points(tmp_path):
     assert difference[worst] <= LIMIT, (f"{1e3 * difference[worst]:.4f} mV apart at {common_mode[worst]:.2f} V: "
                                         f"staircase {1e3 * staircase[worst]:.4f} mV, operating point "
                                         f"{1e3 * points[worst]:.4f} mV")
+
+
+def test_coarse_staircase_keeps_the_figures_of_the_full_grid(macro, monkeypatch):
+    # Untrimmed, hot and at the lowest supply, where the handover's tail is longest and the rail
+    # bend widest.
+    macro.set_temperature(125.0)
+    macro.set_supply(2.7)
+    macro.set_codes(trim.CENTRE, trim.CENTRE)
+    common_mode, coarse = macro.sweep_by_staircase()
+
+    every = numpy.round(numpy.arange(int(round(2.7 / trim.SWEEP_STEP)) + 1) * trim.SWEEP_STEP, 6)
+    monkeypatch.setattr(macro, "levels", lambda: every)
+    _, full = macro.sweep_by_staircase()
+
+    shared = numpy.isin(every, common_mode)
+    assert numpy.abs(full[shared] - coarse).max() <= FIGURE_LIMIT
+    assert measure.max_abs(coarse) == pytest.approx(measure.max_abs(full), abs=FIGURE_LIMIT)
+    window = (trim.STEP_MARGIN, 2.7 - trim.STEP_MARGIN)
+    assert measure.step(common_mode, coarse, *window) == pytest.approx(measure.step(every, full, *window),
+                                                                        abs=FIGURE_LIMIT)
