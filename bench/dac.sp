@@ -19,6 +19,8 @@ Vtnlow tnlow 0 0
 Vcm cm 0 {vdd-0.2}
 Xdut cm cm out mid g50 tphigh tplow tnhigh tnlow vdd fixture
 
+.option klu
+
 .control
 save v(out)
 let supply = @vdd[dc]

@@ -36,6 +36,8 @@ Intrimg 0 xntrim.xdut.xop.xcore.gdn DC 0 AC 0
 Inraild 0 xnrail.xdut.xop.xcore.dn DC 0 AC 0
 Inrailg 0 xnrail.xdut.xop.xcore.gdn DC 0 AC 0
 
+.option klu
+
 .control
 save v(xptrim.xdut.xop.xcore.dp) v(xptrim.xdut.xop.xcore.gdp) v(xprail.xdut.xop.xcore.dp) v(xprail.xdut.xop.xcore.gdp) v(xntrim.xdut.xop.xcore.dn) v(xntrim.xdut.xop.xcore.gdn) v(xnrail.xdut.xop.xcore.dn) v(xnrail.xdut.xop.xcore.gdn)
 op

@@ -22,6 +22,7 @@ Vsinn n cm SIN(0 -25m 5k)
 Xf p n out mid g50 code 0 code 0 vdd fixture
 
 .option noinit
+.option klu
 
 .control
 save v(vdd) v(mid) v(out) v(xf.inp) v(xf.inn) v(xf.xdut.xop.vsw)

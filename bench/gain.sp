@@ -31,6 +31,8 @@ Ephigh phigh cmhigh diff 0 0.5
 Enhigh nhigh cmhigh diff 0 -0.5
 Xhigh phigh nhigh outhigh mid g50 code 0 code 0 vdd fixture
 
+.option klu
+
 .control
 save v(outlow) v(xlow.inp) v(xlow.inn) v(outmid) v(xmid.inp) v(xmid.inn) v(outhigh) v(xhigh.inp) v(xhigh.inn)
 

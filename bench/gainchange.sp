@@ -30,6 +30,7 @@ Xmid pmid nmid outmid mid g50 code 0 code 0 vdd fixture
 Xhigh phigh nhigh outhigh mid g50 code 0 code 0 vdd fixture
 
 .option noinit
+.option klu
 
 .control
 save v(mid) v(outlow) v(outmid) v(outhigh) v(xlow.xdut.xop.gp) v(xlow.xdut.xop.gn) v(xmid.xdut.xop.gp) v(xmid.xdut.xop.gn) v(xhigh.xdut.xop.gp) v(xhigh.xdut.xop.gn)

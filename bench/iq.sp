@@ -15,6 +15,7 @@ Vcm cm 0 {vdd/2}
 Xidle cm cm out mid g50 code 0 code 0 vdd fixture
 
 .option noinit
+.option klu
 
 .control
 save v(out) i(vdd)

@@ -43,6 +43,8 @@ Gprobe 0 out inji 0 1
 Cload out mid 20p
 Rload out mid 1e15
 
+.option klu
+
 .control
 save v(mid) v(xcase.xop.vsw) v(out) v(fb) vsense#branch
 let supply = @vdd[dc]

@@ -20,6 +20,7 @@ Xfast p n outfast midfast g50fast vddfast 0 vddfast 0 vddfast fixture
 Xslow p n outslow midslow g50slow vddslow 0 vddslow 0 vddslow fixture
 
 .option noinit
+.option klu
 
 .control
 save v(vddfast) v(outfast) v(xfast.ref) v(xfast.inp) v(xfast.inn) v(vddslow) v(outslow) v(xslow.ref) v(xslow.inp) v(xslow.inn)

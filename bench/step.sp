@@ -22,6 +22,7 @@ Xpfull sense low outpfull mid g50 high high 0 0 vdd fixture
 Xnfull sense low outnfull mid g50 0 0 high high vdd fixture
 
 .option noinit
+.option klu
 
 .control
 save v(outmid) v(outpfull) v(outnfull)

@@ -23,6 +23,7 @@ Vhighn highn 0 PWL(0 {vdd/2} 1u {vdd/2} 2u {vdd/2-0.15})
 Xhigh highp highn outhigh mid g50 code 0 code 0 vdd fixture
 
 .option noinit
+.option klu
 
 .control
 save v(vdd) v(outlow) v(outhigh)

@@ -45,6 +45,8 @@ Vpin50n hpin50n vinpin50 0
 Vfar50p hfar50p vipfar50 0
 Vfar50n hfar50n vinfar50 0
 
+.option klu
+
 .control
 let supply = @vdd[dc]
 let top = supply - 0.09
