@@ -33,9 +33,8 @@ Xhigh phigh nhigh outhigh mid g50 code 0 code 0 vdd fixture
 .option klu
 
 .control
-save v(mid) v(outlow) v(outmid) v(outhigh) v(xlow.xdut.xop.gp) v(xlow.xdut.xop.gn) v(xmid.xdut.xop.gp) v(xmid.xdut.xop.gn) v(xhigh.xdut.xop.gp) v(xhigh.xdut.xop.gn)
+save v(mid) v(outlow) v(outmid) v(outhigh)
 tran 10n 90u 0 20n
-wrdata gainchange.data v(outlow) v(outmid) v(outhigh) v(xlow.xdut.xop.gp) v(xlow.xdut.xop.gn) v(xmid.xdut.xop.gp) v(xmid.xdut.xop.gn) v(xhigh.xdut.xop.gp) v(xhigh.xdut.xop.gn)
 
 * SETTLING AFTER EACH EDGE
 * OUT - MID is read at the end of each 40 us plateau, and the settling time is the last time

@@ -18,7 +18,7 @@ Xidle cm cm out mid g50 code 0 code 0 vdd fixture
 .option klu
 
 .control
-save v(out) i(vdd)
+save i(vdd)
 tran 0.1u 100u
 
 * MEAN OVER THE LAST 50 US

@@ -48,6 +48,7 @@ Vfar50n hfar50n vinfar50 0
 .option klu
 
 .control
+save v(vipon20) v(xon20.tap20p) v(vinon20) v(xon20.tap20n) v(vipon50) v(xon50.tap50p) v(vinon50) v(xon50.tap50n) i(vpin20p) i(vpin20n) i(vfar20p) i(vfar20n) i(vpin50p) i(vpin50n) i(vfar50p) i(vfar50n)
 let supply = @vdd[dc]
 let top = supply - 0.09
 
