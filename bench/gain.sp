@@ -31,7 +31,10 @@ Ephigh phigh cmhigh diff 0 0.5
 Enhigh nhigh cmhigh diff 0 -0.5
 Xhigh phigh nhigh outhigh mid g50 code 0 code 0 vdd fixture
 
-.option klu
+* SOLVER
+* This bench keeps the default solver. With KLU every sweep point at tt failed gmin and source
+* stepping on the extracted core and fell back to a transient operating point, and error_pct at
+* common mode 0 came out at 3.07 % against 0.039 % (signoff sim of gain at tt, commit 51cca21).
 
 .control
 save v(outlow) v(xlow.inp) v(xlow.inn) v(outmid) v(xmid.inp) v(xmid.inn) v(outhigh) v(xhigh.inp) v(xhigh.inn)

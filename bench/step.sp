@@ -22,7 +22,11 @@ Xpfull sense low outpfull mid g50 high high 0 0 vdd fixture
 Xnfull sense low outnfull mid g50 0 0 high high vdd fixture
 
 .option noinit
-.option klu
+
+* SOLVER
+* This bench keeps the default solver. With KLU the operating point at tt failed gmin and source
+* stepping on the extracted core and fell back to a transient one, and settle_mv moved from
+* 0.4231 to 0.3938 mV (signoff sim of step at tt, commit 51cca21).
 
 .control
 save v(outmid) v(outpfull) v(outnfull)
