@@ -43,7 +43,11 @@ Gprobe 0 out inji 0 1
 Cload out mid 20p
 Rload out mid 1e15
 
-.option klu
+* SOLVER
+* This bench keeps the default solver. With KLU the operating points at tt failed gmin stepping
+* on the extracted core, two of them fell back to a transient operating point, and pm_deg at the
+* handover into 20 pF came out at 71.70 deg against 70.84 deg (signoff sim of loop at tt, commit
+* 51cca21).
 
 .control
 save v(mid) v(xcase.xop.vsw) v(out) v(fb) vsense#branch
