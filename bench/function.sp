@@ -22,7 +22,12 @@ Vsinn n cm SIN(0 -25m 5k)
 Xf p n out mid g50 code 0 code 0 vdd fixture
 
 .option noinit
-.option klu
+
+* SOLVER
+* This bench keeps the default solver. Peak-to-peak on time points up to 1 us apart reads a
+* 5 kHz sine only to about 1e-4, so the gain error follows the time steps that the solver takes.
+* With KLU the handover case at ss_cold read 0.0139 % against 0.0024 %, and both solvers read
+* 0.0068 % on a copy with 0.1 us steps (signoff sim of function at ss_cold, commit 51cca21).
 
 .control
 save v(vdd) v(mid) v(out) v(xf.inp) v(xf.inn) v(xf.xdut.xop.vsw)
