@@ -34,7 +34,12 @@ Xhigh phigh nhigh outhigh mid g50 code 0 code 0 vdd fixture
 
 .control
 save v(mid) v(outlow) v(outmid) v(outhigh)
-tran 10n 90u 0 20n
+
+* TIME STEP
+* Steps of up to 40 ns take half the time points of 20 ns steps. The settling times moved by
+* 0.004 us at most at tt, ss_cold and ff_hot (signoff sim of gainchange at each corner, a copy
+* with 40 ns against commit 51cca21), because the band crossing is interpolated.
+tran 10n 90u 0 40n
 
 * SETTLING AFTER EACH EDGE
 * OUT - MID is read at the end of each 40 us plateau, and the settling time is the last time
