@@ -44,10 +44,10 @@ Cload out mid 20p
 Rload out mid 1e15
 
 * SOLVER
-* This bench keeps the default solver. With KLU the operating points at tt failed gmin stepping
-* on the extracted core, two of them fell back to a transient operating point, and pm_deg at the
-* handover into 20 pF came out at 71.70 deg against 70.84 deg (signoff sim of loop at tt, commit
-* 51cca21).
+* This bench keeps the default solver. With KLU every operating point at tt failed gmin stepping
+* on the extracted core, those of two cases fell back to a transient operating point, and pm_deg
+* at the handover into 20 pF came out at 71.70 deg against 70.84 deg (signoff sim of loop at tt,
+* commit 51cca21).
 
 .control
 save v(mid) v(xcase.xop.vsw) v(out) v(fb) vsense#branch
