@@ -11,25 +11,15 @@ Vmid mid 0 {vdd/2}
 Vcode code 0 DC {vdd} PWL(0 0 10n {vdd})
 Vg50 g50 0 DC {g50*vdd} PWL(0 0 10n {g50*vdd})
 
-* DIFFERENTIAL INPUT
+* COMMON MODE AND DIFFERENTIAL INPUT
+* One macro is set to each common mode (0, VDD/2 and VDD) in turn by alter on VCM, so the deck
+* holds one copy of the extracted core instead of three. At the rails the end points take INP or
+* INN up to 35 mV beyond the rail.
 Vdiff diff 0 0
-
-* COMMON MODES 0, VDD/2 AND VDD
-* At the rails the end points take INP or INN up to 35 mV beyond the rail.
-Vcmlow cmlow 0 0
-Eplow plow cmlow diff 0 0.5
-Enlow nlow cmlow diff 0 -0.5
-Xlow plow nlow outlow mid g50 code 0 code 0 vdd fixture
-
-Vcmmid cmmid 0 {vdd/2}
-Epmid pmid cmmid diff 0 0.5
-Enmid nmid cmmid diff 0 -0.5
-Xmid pmid nmid outmid mid g50 code 0 code 0 vdd fixture
-
-Vcmhigh cmhigh 0 {vdd}
-Ephigh phigh cmhigh diff 0 0.5
-Enhigh nhigh cmhigh diff 0 -0.5
-Xhigh phigh nhigh outhigh mid g50 code 0 code 0 vdd fixture
+Vcm cm 0 0
+Ep drivep cm diff 0 0.5
+En driven cm diff 0 -0.5
+Xdut drivep driven out mid g50 code 0 code 0 vdd fixture
 
 * SOLVER
 * This bench keeps the default solver. With KLU every sweep point at tt failed gmin and source
@@ -37,7 +27,7 @@ Xhigh phigh nhigh outhigh mid g50 code 0 code 0 vdd fixture
 * common mode 0 came out at 3.07 % against 0.039 % (signoff sim of gain at tt, commit 51cca21).
 
 .control
-save v(outlow) v(xlow.inp) v(xlow.inn) v(outmid) v(xmid.inp) v(xmid.inn) v(outhigh) v(xhigh.inp) v(xhigh.inn)
+save v(out) v(xdut.inp) v(xdut.inn)
 
 * SWEEPS AT BOTH ENDS
 * Every point needs gmin stepping (Design notes, section Measurement), so only the two ends are
@@ -48,23 +38,29 @@ save v(outlow) v(xlow.inp) v(xlow.inn) v(outmid) v(xmid.inp) v(xmid.inn) v(outhi
 let supply = @vdd[dc]
 let span = (supply/2 - 0.15)/nominal
 let inside = span - 10m
-dc vdiff -$&span -$&inside 5m
 let bottom = 0.25
-foreach case low mid high
-  let pins = v(x{$case}.inp) - v(x{$case}.inn)
-  meas dc in_bottom_$case find pins when out$case=$&bottom cross=1
-end
-
-dc vdiff $&inside $&span 5m
 let top = supply - 0.25
-foreach case low mid high
-  let pins = v(x{$case}.inp) - v(x{$case}.inn)
-  meas dc in_top_$case find pins when out$case=$&top cross=1
-end
+let low = 0
+let mid = supply/2
+let high = supply
 
-* ENDPOINT SLOPE
+* Each dc run opens a plot of its own, so the crossing at the bottom is kept here, in the
+* constant plot, before the first run.
+let crossing = 0
+
+* ENDPOINT SLOPE AT EACH COMMON MODE
 foreach case low mid high
-  let gain = (top - 0.25)/(in_top_$case - dc1.in_bottom_$case)
+  let level = $case
+  alter vcm dc = $&level
+  dc vdiff -$&span -$&inside 5m
+  let pins = v(xdut.inp) - v(xdut.inn)
+  meas dc in_bottom find pins when out=$&bottom cross=1
+  let crossing = in_bottom
+
+  dc vdiff $&inside $&span 5m
+  let pins = v(xdut.inp) - v(xdut.inn)
+  meas dc in_top find pins when out=$&top cross=1
+  let gain = (top - bottom)/(in_top - crossing)
   let error_pct = abs(gain/nominal - 1)*100
   print error_pct
 end
