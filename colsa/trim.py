@@ -51,13 +51,15 @@ LEVELS = int(round(max(SUPPLIES) / SWEEP_STEP)) + 1
 # STAIRCASE LEVELS
 # The offset curve moves fast only near the rails and from where the N pair begins to conduct to the
 # end of the handover, and those stretches keep every SWEEP_STEP. Elsewhere one pair works alone and
-# the curve is smooth, so only multiples of COARSE_STEP are kept there. On the full grid the curves
-# come within 1 uV of the straight lines through the kept levels from 1.5 V at -40 C, 1.55 V at
-# 25 C and 1.7 V at 125 C, and stay within 1.3 uV everywhere (--coarse-error on 198 curves of
-# signoff sim of trim at cad3639: tt and ss_cold samples 1 to 8, ff_hot samples 1 and 2). The
-# handover's stretch ends 0.1 V above the latest of these.
+# the curve is smooth, so only multiples of COARSE_STEP are kept there. The N-DAC's span leaves its
+# floor by 0.01 % of its full span from 0.95 V at -40 C and 25 C and from 1.0 V at 125 C, and on the
+# full grid the curves come within 1 uV of the straight lines through the kept levels from 1.5 V at
+# -40 C, 1.55 V at 25 C and 1.7 V at 125 C (N-DAC span at code 0 against 63 on tt, ss_cold and ff_hot
+# sample 1, and --coarse-error on 198 curves of signoff sim of trim at cad3639, tt and ss_cold samples
+# 1 to 8, ff_hot samples 1 and 2). Each stretch starts at least 0.15 V below the first figure and ends
+# 0.1 V above the second. The stretch at 125 C keeps its start at 0.7 V.
 RAIL_BAND = 0.3           # V from either rail
-HANDOVER = (0.7, 1.8)     # V above VSS; the N pair conducts from 0.7 V at 125 C
+HANDOVER = {-40.0: (0.8, 1.6), 25.0: (0.8, 1.65), 125.0: (0.7, 1.8)}   # V above VSS, by temperature
 COARSE_STEP = 0.2
 SWEEP_METHODS = ("staircase", "points")
 CURVES_FILE = "offset_curves.csv"   # in the work folder
@@ -114,6 +116,7 @@ class Macro:
         self.session.load(deck(header, netlist, levels))
         self.loaded_levels = numpy.asarray(SWEEP_STEP * numpy.arange(LEVELS) if levels is None else levels, dtype=float)
         self.vdd = None
+        self.temperature = None
         self.codes = None
         self.gain_50 = False
         self.set_temperature(TRIM_TEMP)
@@ -138,6 +141,7 @@ class Macro:
 
     def set_temperature(self, celsius):
         self.session.command(f"option temp={celsius:.6g}")
+        self.temperature = celsius
 
     def set_codes(self, tp, tn):
         for name, code in (("tp", tp), ("tn", tn)):
@@ -190,7 +194,7 @@ class Macro:
         return common_mode, offset
 
     def levels(self):
-        return sweep_levels(self.vdd)
+        return sweep_levels(self.vdd, self.temperature)
 
     def load_staircase(self, levels):
         """Give the common-mode source a staircase that begins with the levels. ngspice cuts a
@@ -206,17 +210,20 @@ class Macro:
         self.loaded_levels = levels
 
 
-def sweep_levels(vdd):
-    """Common-mode levels from 0 to VDD: every SWEEP_STEP near the rails and through the handover,
-    every COARSE_STEP between them."""
+def sweep_levels(vdd, celsius):
+    """Common-mode levels from 0 to VDD at a temperature of the grid: every SWEEP_STEP near the rails
+    and through that temperature's handover, every COARSE_STEP elsewhere."""
     if not 0 < vdd <= max(SUPPLIES) + 1e-9:
         raise ValueError(f"no staircase for a supply of {vdd} V")
+    if celsius not in HANDOVER:
+        raise ValueError(f"no staircase for {celsius:g} C, only for {', '.join(f'{t:g}' for t in HANDOVER)} C")
+    start, end = HANDOVER[celsius]
     points = int(round(vdd / SWEEP_STEP))
     if abs(points * SWEEP_STEP - vdd) > 1e-9:
         raise ValueError(f"a supply of {vdd} V is not a multiple of {SWEEP_STEP} V")
     every = numpy.round(numpy.arange(points + 1) * SWEEP_STEP, 6)
     near_rail = (every <= RAIL_BAND + 1e-9) | (every >= vdd - RAIL_BAND - 1e-9)
-    handover = (every >= HANDOVER[0] - 1e-9) & (every <= HANDOVER[1] + 1e-9)
+    handover = (every >= start - 1e-9) & (every <= end + 1e-9)
     coarse = numpy.abs(every / COARSE_STEP - numpy.round(every / COARSE_STEP)) < 1e-6
     return every[near_rail | handover | coarse]
 
@@ -405,7 +412,7 @@ def coarse_error(curves):
         if len(common_mode) != int(round(vdd / SWEEP_STEP)) + 1:
             raise measure.MeasurementError(f"the {name} curve at {celsius:g} C and {vdd:g} V has {len(common_mode)} "
                                            f"levels, not every {SWEEP_STEP} V")
-        distance, where = measure.interpolation_error(common_mode, offset, sweep_levels(vdd))
+        distance, where = measure.interpolation_error(common_mode, offset, sweep_levels(vdd, celsius))
         errors.append((distance, where, name, celsius, vdd))
     return sorted(errors, reverse=True)
 

@@ -95,7 +95,7 @@ class PointSession(CannedSession):
 def test_sweep_visits_every_point_from_rail_to_rail():
     macro = trim.Macro("header", "netlist", PointSession(lambda volts: 1.65 + 20 * 1e-4 * volts))
     common_mode, offset = macro.sweep()
-    assert common_mode == pytest.approx(trim.sweep_levels(3.3), abs=1e-12)
+    assert common_mode == pytest.approx(trim.sweep_levels(3.3, trim.TRIM_TEMP), abs=1e-12)
     assert common_mode[0] == 0.0 and common_mode[-1] == pytest.approx(3.3)
     assert offset == pytest.approx(1e-4 * common_mode)
 

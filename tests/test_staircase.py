@@ -148,7 +148,7 @@ def macro_on(session, vdd=3.3):
 def test_staircase_sweep_reads_every_level_from_rail_to_rail(vdd):
     macro = macro_on(StaircaseSession(lambda volts: 0.1e-3 - 0.2e-3 * (volts > 1.2) + 1e-5 * volts), vdd)
     common_mode, offset = macro.sweep()
-    assert common_mode == pytest.approx(trim.sweep_levels(vdd), abs=1e-12)
+    assert common_mode == pytest.approx(trim.sweep_levels(vdd, trim.TRIM_TEMP), abs=1e-12)
     assert common_mode[-1] == pytest.approx(vdd)
     expected = 0.1e-3 - 0.2e-3 * (common_mode > 1.2) + 1e-5 * common_mode
     assert offset == pytest.approx(expected, abs=1e-12)
@@ -164,9 +164,25 @@ def test_each_supply_loads_its_own_staircase_once():
     assert macro.session.commands.count("alter @vcm[pwl] = staircase") == 3
 
 
+def test_each_temperature_sweeps_its_own_levels():
+    macro = macro_on(StaircaseSession(lambda volts: 1e-5 * volts), 3.3)
+    for celsius in (125.0, -40.0, 25.0, 125.0):
+        macro.set_temperature(celsius)
+        common_mode, _ = macro.sweep()
+        assert common_mode == pytest.approx(trim.sweep_levels(3.3, celsius), abs=1e-12)
+    assert macro.session.commands.count("alter @vcm[pwl] = staircase") == 4
+
+
+def test_a_temperature_off_the_grid_is_refused():
+    macro = macro_on(StaircaseSession(lambda volts: 0 * volts))
+    macro.set_temperature(85.0)
+    with pytest.raises(ValueError, match="85 C"):
+        macro.sweep()
+
+
 def test_a_staircase_that_the_deck_already_begins_with_is_not_loaded_again():
     session = StaircaseSession(lambda volts: 1e-5 * volts)
-    macro = trim.Macro("header", "netlist", session, method="staircase", levels=trim.sweep_levels(3.3))
+    macro = trim.Macro("header", "netlist", session, method="staircase", levels=trim.sweep_levels(3.3, trim.TRIM_TEMP))
     macro.set_supply(3.3)
     macro.sweep()
     assert not any(command.startswith("let staircase") for command in session.commands)

@@ -30,10 +30,11 @@ def test_staircase_agrees_with_separate_operating_points(macro):
                                         f"{1e3 * points[worst]:.4f} mV")
 
 
-def test_coarse_staircase_keeps_the_figures_of_the_full_grid(macro, monkeypatch):
-    # Untrimmed, hot and at the lowest supply, where the handover's tail is longest and the rail
-    # bend widest.
-    macro.set_temperature(125.0)
+@pytest.mark.parametrize("celsius", [125.0, -40.0])
+def test_coarse_staircase_keeps_the_figures_of_the_full_grid(macro, monkeypatch, celsius):
+    # Untrimmed and at the lowest supply. Hot, the handover's tail is longest and the rail bend
+    # widest. Cold, the fine stretch is shortest at both ends.
+    macro.set_temperature(celsius)
     macro.set_supply(2.7)
     macro.set_codes(trim.CENTRE, trim.CENTRE)
     common_mode, coarse = macro.sweep_by_staircase()
