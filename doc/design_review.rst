@@ -6,7 +6,10 @@ concrete cases by hand from the kit's model cards and reported each fault with i
 case. The plan was fixed before any circuit was drawn. A second reading of the plan and the
 specification later added rows 9 and 10. A reading of the landed schematics and benches, before
 the core was drawn, added rows 11 to 17, and a reading of the plan for the two mode pins and the
-whole macro drawn added rows 18 to 21. The table keeps the result. Rows, benches and
+whole macro drawn added rows 18 to 21. A reading of the plan for sign-off on two cores and for
+the DAC input loops over the whole fade found rows 22 to 26. Rows 24 to 26 are fixed below, and
+rows 22 and 23, on the DAC input loops at small shares, join the table with that circuit work.
+The table keeps the result. Rows, benches and
 figures are the ones named in ``signoff/colsa.toml`` and the specification's limits.
 
 .. list-table::
@@ -207,3 +210,34 @@ figures are the ones named in ``signoff/colsa.toml`` and the specification's lim
        second search, the ``gain`` bench sweeps only its two ends, and every new bench was timed
        at one corner before it joined CI. The README keeps a budget table.
      - CI wall time; the README's budget table
+   * - 24
+     - The planted DAC fault aimed at a one-minute transistor bench would escape. The ``dac``
+       bench's rows are ratios of spans, and two units missing from the N-DAC's MSB scale every
+       span alike, while the specification needs a circuit fault that moves a figure of the model.
+       On the row n_dac_dnl the fault costs nine model runs.
+     - high
+     - The fault stays on the model's N-DAC DNL, aimed at the project row n_dac_dnl_typical at
+       tt without mismatch, so it costs one model run. The row n_dac_dnl stays as it was.
+     - faults check of ``signoff/colsa.toml`` (``tests/faults/ndac_msb_short.patch``, 2.05 LSB
+       on the patched copy against 1 LSB)
+   * - 25
+     - The budgets did not add up. The per-bench table came from run folders on a loaded machine
+       and summed to more than GNU time's total, a profiled split was set against an unprofiled
+       total, and the levers give a trim sample near 56 % of its time rather than 40 %. On the
+       slower machine the levers would leave 68 to 82 minutes on two cores.
+     - high
+     - One baseline, GNU time of the whole clean-clone run, with the per-bench table marked as
+       approximate shares. The trim sample is budgeted at 55 % of its time side by side on the
+       same header and netlist, and the whole run at 90 CPU-minutes scaled by the time of that
+       sample on the machine that runs it, with the two-core run recorded.
+     - CI on a clean clone under ``taskset -c 0,1`` and GNU time; the README's budget table
+   * - 26
+     - Acceptance by the same figures to the printed digits at tt alone would fail every correct
+       KLU change, since decks print ten digits, and would miss the figures nearest their limits,
+       which lie at ss_cold and ff_hot. Shorter plateaus in ``step`` would move its reference by
+       up to 0.1 mV.
+     - medium
+     - Every bench is compared before and after at the three corners and at the pending
+       crossings, with a tolerance for each kind of figure. The plateaus of ``step`` and the
+       transient of ``swing`` are part of their measures and stay.
+     - side-by-side runs in the design notes (section Measurement, Sign-off on two cores)
