@@ -22,9 +22,11 @@ En driven cm diff 0 -0.5
 Xdut drivep driven out mid g50 code 0 code 0 vdd fixture
 
 * SOLVER
-* This bench keeps the default solver. With KLU every sweep point at tt failed gmin and source
-* stepping on the extracted core and fell back to a transient operating point, and error_pct at
-* common mode 0 came out at 3.07 % against 0.039 % (signoff sim of gain at tt, commit 51cca21).
+* This bench keeps the default solver. With KLU every sweep point at tt of the three-macro deck
+* failed gmin and source stepping on the extracted core and fell back to a transient operating
+* point, and error_pct at common mode 0 came out at 3.07 % against 0.039 % (signoff sim of gain at
+* tt, commit 51cca21). The one-macro deck converged with KLU everywhere but saved only 14 % (signoff
+* sim of gain at the three corners and both gains, commit 4275077 with KLU).
 
 .control
 save v(out) v(xdut.inp) v(xdut.inn)

@@ -255,28 +255,30 @@ libngspice and sets the code pins with `alter` on their sources, so the deck is 
 again. At 25 C and 3.3 V it searches TP by successive approximation at a common mode of 0.2 V,
 then TN at VDD - 0.2 V, each ending with the better of two neighbouring codes, and checks the
 offset at mid-supply. A search converges when its residual is within one LSB (0.11 mV) and its
-code is neither 0 nor 63. The trim bench then sweeps the common mode from 0 to VDD in 50 mV steps
-at every supply and temperature of the grid (2.7, 3.3, 3.6 V by -40, 25, 125 C), with the codes
-held, then once at a gain of 50 at 25 C and 3.3 V with the same codes (G50 set by one `alter`, no
+code is neither 0 nor 63. The trim bench then sweeps the common mode from 0 to VDD at every
+supply and temperature of the grid (2.7, 3.3, 3.6 V by -40, 25, 125 C), with the codes held, then once at a gain of 50 at 25 C and 3.3 V with the same codes (G50 set by one `alter`, no
 second search, offset read as (V(OUT) - V(REF))/50), and once more untrimmed at 20.
 
 The session sets ngspice's HSPICE compatibility mode, which the kit's models need and which the
 sign-off tool sets for its decks. Every operating point of the macro needs gmin stepping, because
 its weak-inversion branches on the kit's 5 V models do not converge by plain Newton iteration
-(Design notes, section Measurement). The search and the mid-supply check read separate operating
-points. Each sweep is one transient instead, in which the common mode climbs a staircase of 50 mV
-levels, each reached by a 1 ms ramp and held for 400 ms, so only its first operating point needs gmin
-stepping. Every level is read at half its hold and at its end, and a level whose offset moves by
-more than 1 uV between the two reads fails the run, as an ngspice error does. `--sweep points`
-sweeps by separate operating points instead, for comparison.
+(Design notes, section Measurement). The session solves with KLU. The search and the mid-supply
+check read separate operating points. Each sweep is one transient instead, in which the common
+mode climbs a staircase of levels, each reached by a 1 ms ramp and held for 400 ms, so only its
+first operating point needs gmin stepping. The levels lie every 50 mV within 0.3 V of each rail
+and through the handover (0.8 V to 1.6 V at -40 C, 0.8 V to 1.65 V at 25 C, 0.7 V to 1.8 V at
+125 C), and every 0.2 V between, where one pair works alone and the curve is smooth. Every level
+is read at half its hold and at its end, and a level whose offset moves by more than 1 uV between
+the two reads fails the run, as an ngspice error does. `--sweep points` sweeps the same levels
+by separate operating points instead, for comparison, and `--coarse-error` prints how far
+curves swept at every 50 mV lie from the straight lines through the kept levels, which bounds
+how far the figures can move (1.3 uV over 198 curves, design notes, section Measurement, Sign-off
+on two cores).
 
-The bench prints the time of a sample as `sample_cpu_s`. On the schematic, tt, seed 3 took 27 s of
-one core with the staircase against 196 s by separate operating points, with the same figures
-(standalone runs of 2026-12-25 at commit d774423). With the drawn core's extraction, `signoff sim`
-of `trim` at tt without mismatch took 91 s, and the same sample by separate operating points 793 s.
-In the CI run at commit 7262450 a sample took 184 to 308 s of one core over the three corners,
-against the plan's budget of one minute, which stays open in `signoff/pending` (design notes,
-section Measurement, Trim samples slower in CI).
+The bench prints the time of a sample as `sample_cpu_s`. Side by side on tt sample 1 of the
+sign-off's own header and netlist, each run on its own core, a sample took 47 to 54 % of the CPU
+time of commit cad3639 in four pairings (119 to 141 s against 246 to 263 s), against a budget of
+55 %, with every printed figure the same.
 
 ## Documents
 
