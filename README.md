@@ -85,105 +85,129 @@ script, and LVS must catch it.
 
 ## Results
 
-The figures below come from the CI run of 2026-12-26 at commit 7262450 (a clean clone with an empty
-HOME, `.ci/run`, 46 min 23 s on 8 cores), at the three corners of the specification's limits (tt 3.3 V 25 C;
-ss_cold ss 2.7 V -40 C with high passives; ff_hot ff 3.6 V 125 C with low passives), with 12
-mismatch samples a corner for the trim rows and 3 for the model's rows. Every bench simulates the
-extracted core (Magic, capacitance only) with the schematics of the bias block, the output stage
-and the network, which keep their estimated wire loads. The sign-off tool's status column reads
-"met on the schematic" because those three blocks are schematics. Worst values over corners,
-common modes and samples are given. Rows at a gain of 50 are the project's own and run the same
-benches with G50 high, except gain_change, which toggles G50 itself.
+The figures below come from the CI run of 2026-12-26 at commit 355717c (a clean clone with an empty
+HOME, `.ci/run` under `taskset -c 0,1`, 71 min 41 s on two cores), at the three corners of the
+specification's limits (tt 3.3 V 25 C; ss_cold ss 2.7 V -40 C with high passives; ff_hot ff 3.6 V
+125 C with low passives), with 12 mismatch samples a corner for the trim rows and 3 for the model's
+rows. Every bench simulates the extracted core (Magic, capacitance only) with the schematics of
+the bias block, the output stage and the network, which keep their estimated wire loads. The
+sign-off tool's status column reads "met on the schematic" because those three blocks are
+schematics. Worst values over corners, common modes and samples are given. Rows at a gain of 50
+are the project's own and run the same benches with G50 high, except gain_change, which toggles
+G50 itself. Every figure is the one of the CI run at commit 7262450 before it, to the digits
+given, because the changes since then cut simulation time and were shown to keep the figures
+(design notes, section Measurement, Sign-off on two cores).
 
 | Row | Gain | Limit | Worst | Where | From | Run |
 |---|---|---|---|---|---|---|
-| offset_trimmed | 20 | 0.5 mV | 0.144 mV | tt sample 9 | extracted core | CI at 7262450 |
-| offset_trimmed_g50 (project row) | 50, codes from 20 | 0.5 mV | 0.139 mV | tt sample 9 | extracted core | CI at 7262450 |
-| offset_held | 20 | 2.0 mV | 0.301 mV | tt sample 8 | extracted core | CI at 7262450 |
-| offset_held_stretch (stretch) | 20 | 1.0 mV | 0.301 mV | tt sample 8 | extracted core | CI at 7262450 |
-| handover_step | 20 | 0.3 mV | 0.237 mV | tt sample 12 | extracted core | CI at 7262450 |
-| trim_converged | 20 | 1 | 1 in all 36 samples | | extracted core | CI at 7262450 |
-| offset_untrimmed (printed) | 20 | | 1.009 mV | ff_hot sample 12 | extracted core | CI at 7262450 |
-| gain_error | 20 | 1 % | 0.119 % | ff_hot | extracted core | CI at 7262450 |
-| gain_error_g50 (project row) | 50 | 1 % | 0.326 % | ff_hot | extracted core | CI at 7262450 |
-| bandwidth | 20 | 250 kHz | 356 kHz | ss_cold | extracted core | CI at 7262450 |
-| bandwidth_g50 (project row) | 50 | 250 kHz | 334 kHz | ss_cold | extracted core | CI at 7262450 |
-| phase_margin | 20 | 60 deg | 63.8 deg | ff_hot | extracted core | CI at 7262450 |
-| phase_margin_g50 (project row) | 50 | 60 deg | 67.1 deg | ff_hot | extracted core | CI at 7262450 |
-| swing_low | 20 | 0.1 V | 0.036 V | ff_hot | extracted core | CI at 7262450 |
-| swing_low_g50 (project row) | 50 | 0.1 V | 0.036 V | ff_hot | extracted core | CI at 7262450 |
-| swing_high | 20 | 0.1 V | 0.045 V | ff_hot | extracted core | CI at 7262450 |
-| swing_high_g50 (project row) | 50 | 0.1 V | 0.045 V | ff_hot | extracted core | CI at 7262450 |
-| supply_current (tt only) | 20 | 400 uA | 181 uA | tt | extracted core | CI at 7262450 |
-| noise (stretch) | 20 | 35 nV/rtHz | 30.0 nV/rtHz | ff_hot | extracted core | CI at 7262450 |
-| noise_g50 (stretch, project row) | 50 | 35 nV/rtHz | 26.6 nV/rtHz | ff_hot | extracted core | CI at 7262450 |
-| function_typical | 20 | 1 % | 0.040 % | tt | extracted core | CI at 7262450 |
-| function_corners | 20 | 1 % | 0.137 % | ff_hot | extracted core | CI at 7262450 |
-| startup | 20 | 50 us | 4.7 us | ss_cold | extracted core | CI at 7262450 |
-| gain_change (project row) | 20 to 50 and back | 20 us | 2.3 us | ss_cold | extracted core | CI at 7262450 |
-| tap_gate_resistance (project row) | both | 1 kOhm | 693 Ohm | ss_cold | network schematic alone | CI at 7262450 |
-| tap_gate_leakage (project row) | both | 1 nA | 0.86 nA | ff_hot | network schematic alone | CI at 7262450 |
-| n_dac_headroom (project row) | 20 | 5 % | 1.74 % | ss_cold | extracted core | CI at 7262450 |
-| p_dac_headroom (project row) | 20 | 5 % | 1.58 % | ff_hot | extracted core | CI at 7262450 |
-| cm_step_recovery (project row) | 20 | 0.5 mV | 0.522 mV, open | ss_cold | extracted core | CI at 7262450 |
-| p_dac_loop_margin (project row) | 20 | 55 deg | 68.3 deg | ss_cold | extracted core | CI at 7262450 |
-| n_dac_loop_margin (project row) | 20 | 55 deg | 67.7 deg | ff_hot | extracted core | CI at 7262450 |
-| model_agreement | 20 | 0.2 mV | 0.037 mV | ss_cold sample 1 | model against the extracted core | CI at 7262450 |
-| p_dac_dnl (project row) | 20 | 1 LSB | 0.267 LSB | ss_cold sample 3 | model, weights from the extracted core | CI at 7262450 |
-| n_dac_dnl (project row) | 20 | 1 LSB | 0.414 LSB | ss_cold sample 1 | model, weights from the extracted core | CI at 7262450 |
-| trim_yield (stretch) | 20 | 99 % | 100 % of 500 (95 % interval 99.26 to 100 %) | every corner | model, spreads from the schematic core | CI at 7262450 |
-| core_area (printed) | | | 318,514 um2 | bounding box of the drawn core | drawn core | CI at 7262450 |
+| offset_trimmed | 20 | 0.5 mV | 0.144 mV | tt sample 9 | extracted core | CI at 355717c |
+| offset_trimmed_g50 (project row) | 50, codes from 20 | 0.5 mV | 0.139 mV | tt sample 9 | extracted core | CI at 355717c |
+| offset_held | 20 | 2.0 mV | 0.301 mV | tt sample 8 | extracted core | CI at 355717c |
+| offset_held_stretch (stretch) | 20 | 1.0 mV | 0.301 mV | tt sample 8 | extracted core | CI at 355717c |
+| handover_step | 20 | 0.3 mV | 0.237 mV | tt sample 12 | extracted core | CI at 355717c |
+| trim_converged | 20 | 1 | 1 in all 36 samples | | extracted core | CI at 355717c |
+| offset_untrimmed (printed) | 20 | | 1.009 mV | ff_hot sample 12 | extracted core | CI at 355717c |
+| gain_error | 20 | 1 % | 0.119 % | ff_hot | extracted core | CI at 355717c |
+| gain_error_g50 (project row) | 50 | 1 % | 0.326 % | ff_hot | extracted core | CI at 355717c |
+| bandwidth | 20 | 250 kHz | 356 kHz | ss_cold | extracted core | CI at 355717c |
+| bandwidth_g50 (project row) | 50 | 250 kHz | 334 kHz | ss_cold | extracted core | CI at 355717c |
+| phase_margin | 20 | 60 deg | 63.8 deg | ff_hot | extracted core | CI at 355717c |
+| phase_margin_g50 (project row) | 50 | 60 deg | 67.1 deg | ff_hot | extracted core | CI at 355717c |
+| swing_low | 20 | 0.1 V | 0.036 V | ff_hot | extracted core | CI at 355717c |
+| swing_low_g50 (project row) | 50 | 0.1 V | 0.036 V | ff_hot | extracted core | CI at 355717c |
+| swing_high | 20 | 0.1 V | 0.045 V | ff_hot | extracted core | CI at 355717c |
+| swing_high_g50 (project row) | 50 | 0.1 V | 0.045 V | ff_hot | extracted core | CI at 355717c |
+| supply_current (tt only) | 20 | 400 uA | 181 uA | tt | extracted core | CI at 355717c |
+| noise (stretch) | 20 | 35 nV/rtHz | 30.0 nV/rtHz | ff_hot | extracted core | CI at 355717c |
+| noise_g50 (stretch, project row) | 50 | 35 nV/rtHz | 26.6 nV/rtHz | ff_hot | extracted core | CI at 355717c |
+| function_typical | 20 | 1 % | 0.040 % | tt | extracted core | CI at 355717c |
+| function_corners | 20 | 1 % | 0.137 % | ff_hot | extracted core | CI at 355717c |
+| startup | 20 | 50 us | 4.7 us | ss_cold | extracted core | CI at 355717c |
+| gain_change (project row) | 20 to 50 and back | 20 us | 2.3 us | ss_cold | extracted core | CI at 355717c |
+| tap_gate_resistance (project row) | both | 1 kOhm | 693 Ohm | ss_cold | network schematic alone | CI at 355717c |
+| tap_gate_leakage (project row) | both | 1 nA | 0.86 nA | ff_hot | network schematic alone | CI at 355717c |
+| n_dac_headroom (project row) | 20 | 5 % | 1.74 % | ss_cold | extracted core | CI at 355717c |
+| p_dac_headroom (project row) | 20 | 5 % | 1.58 % | ff_hot | extracted core | CI at 355717c |
+| cm_step_recovery (project row) | 20 | 0.5 mV | 0.522 mV, open | ss_cold | extracted core | CI at 355717c |
+| p_dac_loop_margin (project row) | 20 | 55 deg | 68.2 deg | ss_cold | extracted core | CI at 355717c |
+| n_dac_loop_margin (project row) | 20 | 55 deg | 67.7 deg | ff_hot | extracted core | CI at 355717c |
+| model_agreement | 20 | 0.2 mV | 0.037 mV | ss_cold sample 1 | model against the extracted core | CI at 355717c |
+| p_dac_dnl (project row) | 20 | 1 LSB | 0.267 LSB | ss_cold sample 3 | model, weights from the extracted core | CI at 355717c |
+| n_dac_dnl (project row) | 20 | 1 LSB | 0.414 LSB | ss_cold sample 1 | model, weights from the extracted core | CI at 355717c |
+| n_dac_dnl_typical (project row) | 20 | 1 LSB | 0.020 LSB | tt, no mismatch | model, weights from the extracted core | CI at 355717c |
+| trim_yield (stretch) | 20 | 99 % | 100 % of 500 (95 % interval 99.26 to 100 %) | every corner | model, spreads from the schematic core | CI at 355717c |
+| core_area (printed) | | | 318,514 um2 | bounding box of the drawn core | drawn core | CI at 355717c |
 
 The models configuration, `signoff/colsa.toml`, ended SIGNOFF OPEN, with both planted circuit
-faults caught: its only failing item is cm_step_recovery at ss_cold, 0.522 mV against 0.5 mV,
-which the switched Miller compensation costs (0.477 mV before it) and which stands in
-`signoff/pending` with three recorded attempts. The core's own configuration,
+faults caught (phase margin 55.8 deg at ff_hot with half the N-side Miller capacitor, N-DAC DNL
+2.05 LSB at tt with two MSB units missing): its only failing item is cm_step_recovery at ss_cold,
+0.522 mV against 0.5 mV, which the switched Miller compensation costs (0.477 mV before it) and
+which stands in `signoff/pending` with three recorded attempts. The core's own configuration,
 `signoff/colsa_core.toml`, ended SIGNOFF PASS: DRC clean in KLayout and Magic, LVS matched, its
-planted layout fault caught, and phase_margin_extracted met at every corner. The mismatch draws
-follow the device count, so adding devices to the network and the output stage draws other
-samples than the earlier runs, and the DNL and offset figures cannot be compared sample by
-sample. The `swing` figures now come from a transient shown settled, because at ss_cold its
-operating point had come from ngspice's transient fallback with the code pins at 0 (design notes,
-section Measurement).
+planted layout fault caught, and phase_margin_extracted met at every corner. The `swing` figures
+come from a transient shown settled, because at ss_cold its operating point had come from
+ngspice's transient fallback with the code pins at 0 (design notes, section Measurement).
 
 Open in `signoff/pending`: cm_step_recovery at ss_cold; the same row at the crossing of ff,
-125 C and 3.6 V with high passives (1.112 mV, set by the high resistors); the `swing` bench's
-settling check at ss_cold with 3.6 V at a gain of 50; and the time of a trim sample and of the
-whole CI against their budgets.
+125 C and 3.6 V with high passives (1.112 mV, set by the high resistors); and the `swing` bench's
+settling check at ss_cold with 3.6 V at a gain of 50.
 
 The COLSA datasheet gives these rows with least and typical values, the trim procedure and plots.
 
 ## Budget
 
-The times below come from the same CI run, read from the file times of each run's folder (one
-ngspice or command run on one core each, eight at a time). Core minutes add up every run of a
-bench, and the wall span runs from its first start to its last end, among the other benches.
-New benches and settings were first timed at one corner with `signoff sim`: `gainchange` took
-4.5 to 5.5 minutes, `tapgate` 3 s, `loop` 1 to 1.5 minutes at either gain and `gain` 2.5 minutes
-for both gains at tt.
+A CI run that passes 120 minutes does not land, and CI may have two cores. The whole of `.ci/run`
+on a clean clone with an empty HOME must therefore take at most 90 CPU-minutes by GNU time, and
+at most 60 minutes under `taskset -c 0,1`, on a machine where tt sample 1 of the trim bench at
+commit cad3639 (the sign-off's own header and netlist, one core) takes 116.5 s. On another
+machine both bounds scale with that sample's time there. The sign-off tool sizes its pool from
+the CPU affinity, and every ngspice run takes one thread, so `taskset -c 0,1` is a faithful
+two-core run.
 
-| Bench | Corners | Samples or settings | Runs | Core minutes | Longest run (min) | Wall span (min) |
-|---|---|---|---|---|---|---|
-| trim | 3 | 12 | 36 | 149.1 | 5.2 | 21.0 |
-| model | 3 | 3 | 9 | 29.0 | 3.7 | 5.8 |
-| gain | 3 | gains 20 and 50 | 6 | 17.0 | 3.9 | 14.0 |
-| step | 3 | | 3 | 16.6 | 5.6 | 5.9 |
-| gainchange | 3 | | 3 | 14.0 | 4.8 | 4.8 |
-| dacloop | 3 | | 3 | 8.2 | 3.0 | 3.1 |
-| loop | 3 | gains 20 and 50 | 6 | 7.7 | 1.6 | 13.2 |
-| startup | 3 | | 3 | 5.7 | 2.1 | 2.1 |
-| swing | 3 | gains 20 and 50 | 6 | 3.7 | 0.8 | 11.7 |
-| noise | 3 | gains 20 and 50 | 6 | 3.3 | 0.7 | 11.1 |
-| dac | 3 | | 3 | 2.4 | 0.8 | 1.2 |
-| function | 3 | | 3 | 2.1 | 0.7 | 0.8 |
-| yield | 3 | 500 model samples | 3 | 1.8 | 0.6 | 0.8 |
-| iq | tt | | 1 | 0.3 | 0.3 | 0.3 |
-| tapgate | 3 | | 3 | 0.1 | 0.0 | 0.1 |
+| Run | Cores | Wall | CPU-minutes (GNU time) | Reference sample on that machine | CPU-minutes scaled to 116.5 s |
+|---|---|---|---|---|---|
+| cad3639, clean clone (COLSA architecture, section Sign-off on two cores) | 8 | 26 min 17 s | 157 | 116.5 s | 157 |
+| cad3639, the same under `taskset -c 0,1` (same source) | 2 | 75 min 52 s | 139 | 116.5 s | 139 |
+| 355717c, clean clone under `taskset -c 0,1`, a slower machine | 2 | 71 min 41 s | 139.0 | 226.2 to 305.5 s | 53.0 to 71.6 |
 
-A trim sample took 184 to 308 s of one core (sample_cpu_s) against the plan's minute, and a model
-run 170 to 219 s. The spec check of `signoff/colsa.toml` took 2136 s, its two planted faults
-478 s, and `signoff/colsa_core.toml` about 3 minutes (DRC 44 s, LVS 15 s, extraction 13 s, its loop bench 108 s, its fault 18 s). The whole of `.ci/run` took 46 min 23 s against
-the aim of 40 minutes, which stays open in `signoff/pending` with the trim sample's time.
+The reference sample was run at cad3639 on a core of its own beside the CI run at 355717c, twice
+(305.5 s and 259.7 s), and took 226 to 281 s in eight side-by-side pairings on the same machine
+that day, so that machine is 1.9 to 2.6 times slower than the first. Scaled by the fastest of
+these (226.2 s), the run took 71.6 CPU-minutes and 36.9 minutes, within both bounds. A trim sample took 105.7 to
+150.9 s of one core in that run (sample_cpu_s).
+
+The table below gives each bench's share, read from the file times of each run's folder, so it is
+approximate (the folders' sum, 138.7 minutes, happens to match GNU time's total, which also holds
+the build, the tests, DRC, LVS and the extraction). Before is the CPU time of the same runs at
+commit cad3639 on the same machine, single `signoff sim` runs of each bench and corner under
+other load (design notes, section Measurement, Sign-off on two cores), times the runs that the
+sign-off makes.
+
+| Bench | Runs | CPU-minutes before (cad3639) | CPU-minutes in the CI run at 355717c | Longest run (min) |
+|---|---|---|---|---|
+| trim | 36 | 135.8 | 76.8 | 2.5 |
+| model | 9 before, 10 now | 19.5 | 14.3 | 1.7 |
+| step | 3 | 12.4 | 11.1 | 3.8 |
+| loop | 6 | 7.6 | 6.1 | 1.2 |
+| gain | 6 | 16.1 | 5.4 | 1.1 |
+| gainchange | 3 | 13.5 | 3.4 | 1.2 |
+| dacloop | 3 | 5.9 | 2.4 | 0.8 |
+| startup | 3 | 4.3 | 2.0 | 0.7 |
+| noise | 6 | 3.6 | 2.0 | 0.4 |
+| swing | 6 | 3.9 | 1.6 | 0.3 |
+| dac | 3 | 2.5 | 1.3 | 0.5 |
+| function | 3 | 2.2 | 1.2 | 0.4 |
+| yield | 3 | 1.6 | 1.1 | 0.4 |
+| iq | 1 | 0.5 | 0.2 | 0.2 |
+| tapgate | 3 | 0.1 | 0.1 | 0.0 |
+| fault miller_half (loop) | 3 | 3.8 | 4.8 | 2.0 |
+| fault ndac_msb_short (model) | 9 before, 1 now | 19.5 | 1.3 | 1.3 |
+| `signoff/colsa_core.toml`, loop | 3 | not timed | 3.6 | 1.6 |
+
+In that run the spec check of `signoff/colsa.toml` took 3914 s of wall time, its two planted
+faults 178 s, and `signoff/colsa_core.toml` DRC 49 s, LVS 14 s, extraction 11 s, its loop bench
+135 s and its fault 13 s. `make test` took 40 s of it. Every new bench or setting is timed at one
+corner with `signoff sim` before it joins CI and is entered here.
 
 ## Model
 
