@@ -96,7 +96,9 @@ schematics. Worst values over corners, common modes and samples are given. Rows 
 are the project's own and run the same benches with G50 high, except gain_change, which toggles
 G50 itself. Every figure is the one of the CI run at commit 7262450 before it, to the digits
 given, because the changes since then cut simulation time and were shown to keep the figures
-(design notes, section Measurement, Sign-off on two cores).
+(design notes, section Measurement, Sign-off on two cores). The one exception is
+p_dac_loop_margin, which read 68.2458 deg in both runs and was given as 68.3 deg before. The
+commits after 355717c change only comments and documents.
 
 | Row | Gain | Limit | Worst | Where | From | Run |
 |---|---|---|---|---|---|---|
