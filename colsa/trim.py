@@ -114,7 +114,7 @@ class Macro:
         self.method = method
         self.session = session or Session()
         self.session.load(deck(header, netlist, levels))
-        self.loaded_levels = numpy.asarray(SWEEP_STEP * numpy.arange(LEVELS) if levels is None else levels, dtype=float)
+        self.loaded_levels = numpy.asarray(grid(max(SUPPLIES)) if levels is None else levels, dtype=float)
         self.vdd = None
         self.temperature = None
         self.codes = None
@@ -218,14 +218,19 @@ def sweep_levels(vdd, celsius):
     if celsius not in HANDOVER:
         raise ValueError(f"no staircase for {celsius:g} C, only for {', '.join(f'{t:g}' for t in HANDOVER)} C")
     start, end = HANDOVER[celsius]
-    points = int(round(vdd / SWEEP_STEP))
-    if abs(points * SWEEP_STEP - vdd) > 1e-9:
-        raise ValueError(f"a supply of {vdd} V is not a multiple of {SWEEP_STEP} V")
-    every = numpy.round(numpy.arange(points + 1) * SWEEP_STEP, 6)
+    every = grid(vdd)
     near_rail = (every <= RAIL_BAND + 1e-9) | (every >= vdd - RAIL_BAND - 1e-9)
     handover = (every >= start - 1e-9) & (every <= end + 1e-9)
     coarse = numpy.abs(every / COARSE_STEP - numpy.round(every / COARSE_STEP)) < 1e-6
     return every[near_rail | handover | coarse]
+
+
+def grid(vdd):
+    """Every SWEEP_STEP from 0 V to VDD."""
+    points = int(round(vdd / SWEEP_STEP))
+    if abs(points * SWEEP_STEP - vdd) > 1e-9:
+        raise ValueError(f"a supply of {vdd} V is not a multiple of {SWEEP_STEP} V")
+    return numpy.round(numpy.arange(points + 1) * SWEEP_STEP, 6)
 
 
 def staircase_reads(count):
@@ -253,7 +258,7 @@ def staircase_source(levels=None):
     """The common-mode source: a dc value for operating points and a rising staircase for tran,
     through the given levels or else every SWEEP_STEP from 0 V."""
     if levels is None:
-        levels = SWEEP_STEP * numpy.arange(LEVELS)
+        levels = grid(max(SUPPLIES))
     corners = [" ".join(corner) for corner in staircase_corners(levels)]
     rows = [" ".join(corners[index:index + 6]) for index in range(0, len(corners), 6)]
     return f"vcm cm 0 dc {P_POINT} pwl(\n+ " + "\n+ ".join(rows) + ")"
@@ -409,7 +414,7 @@ def coarse_error(curves):
     levels that sweep_levels keeps, and where. Largest first."""
     errors = []
     for (name, celsius, vdd), (common_mode, offset) in curves.items():
-        if len(common_mode) != int(round(vdd / SWEEP_STEP)) + 1:
+        if len(common_mode) != len(grid(vdd)):
             raise measure.MeasurementError(f"the {name} curve at {celsius:g} C and {vdd:g} V has {len(common_mode)} "
                                            f"levels, not every {SWEEP_STEP} V")
         distance, where = measure.interpolation_error(common_mode, offset, sweep_levels(vdd, celsius))

@@ -39,7 +39,7 @@ def test_coarse_staircase_keeps_the_figures_of_the_full_grid(macro, monkeypatch,
     macro.set_codes(trim.CENTRE, trim.CENTRE)
     common_mode, coarse = macro.sweep_by_staircase()
 
-    every = numpy.round(numpy.arange(int(round(2.7 / trim.SWEEP_STEP)) + 1) * trim.SWEEP_STEP, 6)
+    every = trim.grid(2.7)
     monkeypatch.setattr(macro, "levels", lambda: every)
     _, full = macro.sweep_by_staircase()
 
