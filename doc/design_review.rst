@@ -129,7 +129,7 @@ figures are the ones named in ``signoff/colsa.toml`` and the specification's lim
        ``signoff/colsa.toml``, which draws the N-DAC's MSB segment with 30 units in both the
        schematic and the layout script, is built again, and is caught by the model's DNL (project
        row n_dac_dnl_typical at tt without mismatch, since row 24; 2.05 LSB on the patched copy,
-       the CI run at commit 355717c)
+       the CI run at commit b3da5c3)
    * - 13
      - Magic writes one device a stripe, so the extraction holds several times the schematic's
        devices and every trim operating point costs in proportion. CI could reach an hour or more.
@@ -219,8 +219,8 @@ figures are the ones named in ``signoff/colsa.toml`` and the specification's lim
      - The fault stays on the model's N-DAC DNL, aimed at the project row n_dac_dnl_typical at
        tt without mismatch, so it costs one model run. The row n_dac_dnl stays as it was.
      - faults check of ``signoff/colsa.toml`` (``tests/faults/ndac_msb_short.patch``, 2.05 LSB
-       on the patched copy against 1 LSB, 1.3 minutes of one core in the CI run at commit
-       355717c)
+       on the patched copy against 1 LSB, 1.5 minutes of one core in the CI run at commit
+       b3da5c3)
    * - 25
      - The budgets did not add up. The per-bench table came from run folders on a loaded machine
        and summed to more than GNU time's total, a profiled split was set against an unprofiled
@@ -231,8 +231,8 @@ figures are the ones named in ``signoff/colsa.toml`` and the specification's lim
        approximate shares. The trim sample is budgeted at 55 % of its time side by side on the
        same header and netlist, and the whole run at 90 CPU-minutes scaled by the time of that
        sample on the machine that runs it, with the two-core run recorded.
-     - CI on a clean clone under ``taskset -c 0,1`` and GNU time (commit 355717c: 71 min 41 s
-       and 139.0 CPU-minutes on a machine 1.9 to 2.6 times slower, 53 to 72 CPU-minutes scaled);
+     - CI on a clean clone under ``taskset -c 0,1`` and GNU time (commit b3da5c3: 60 min 10 s
+       and 116.1 CPU-minutes on a machine 1.9 to 2.6 times slower, 44 to 60 CPU-minutes scaled);
        the README's budget table
    * - 26
      - Acceptance by the same figures to the printed digits at tt alone would fail every correct

@@ -85,8 +85,8 @@ script, and LVS must catch it.
 
 ## Results
 
-The figures below come from the CI run of 2026-12-26 at commit 355717c (a clean clone with an empty
-HOME, `.ci/run` under `taskset -c 0,1`, 71 min 41 s on two cores), at the three corners of the
+The figures below come from the CI run of 2026-12-26 at commit b3da5c3 (a clean clone with an empty
+HOME, `.ci/run` under `taskset -c 0,1`, 60 min 10 s on two cores), at the three corners of the
 specification's limits (tt 3.3 V 25 C; ss_cold ss 2.7 V -40 C with high passives; ff_hot ff 3.6 V
 125 C with low passives), with 12 mismatch samples a corner for the trim rows and 3 for the model's
 rows. Every bench simulates the extracted core (Magic, capacitance only) with the schematics of
@@ -97,48 +97,49 @@ are the project's own and run the same benches with G50 high, except gain_change
 G50 itself. Every figure is the one of the CI run at commit 7262450 before it, to the digits
 given, because the changes since then cut simulation time and were shown to keep the figures
 (design notes, section Measurement, Sign-off on two cores). The one exception is
-p_dac_loop_margin, which read 68.2458 deg in both runs and was given as 68.3 deg before. The
-commits after 355717c change only comments and documents.
+p_dac_loop_margin, which read 68.2458 deg in both runs and was given as 68.3 deg before. An
+earlier two-core run at commit 355717c gave the same figures, and the commits after b3da5c3
+change only documents.
 
 | Row | Gain | Limit | Worst | Where | From | Run |
 |---|---|---|---|---|---|---|
-| offset_trimmed | 20 | 0.5 mV | 0.144 mV | tt sample 9 | extracted core | CI at 355717c |
-| offset_trimmed_g50 (project row) | 50, codes from 20 | 0.5 mV | 0.139 mV | tt sample 9 | extracted core | CI at 355717c |
-| offset_held | 20 | 2.0 mV | 0.301 mV | tt sample 8 | extracted core | CI at 355717c |
-| offset_held_stretch (stretch) | 20 | 1.0 mV | 0.301 mV | tt sample 8 | extracted core | CI at 355717c |
-| handover_step | 20 | 0.3 mV | 0.237 mV | tt sample 12 | extracted core | CI at 355717c |
-| trim_converged | 20 | 1 | 1 in all 36 samples | | extracted core | CI at 355717c |
-| offset_untrimmed (printed) | 20 | | 1.009 mV | ff_hot sample 12 | extracted core | CI at 355717c |
-| gain_error | 20 | 1 % | 0.119 % | ff_hot | extracted core | CI at 355717c |
-| gain_error_g50 (project row) | 50 | 1 % | 0.326 % | ff_hot | extracted core | CI at 355717c |
-| bandwidth | 20 | 250 kHz | 356 kHz | ss_cold | extracted core | CI at 355717c |
-| bandwidth_g50 (project row) | 50 | 250 kHz | 334 kHz | ss_cold | extracted core | CI at 355717c |
-| phase_margin | 20 | 60 deg | 63.8 deg | ff_hot | extracted core | CI at 355717c |
-| phase_margin_g50 (project row) | 50 | 60 deg | 67.1 deg | ff_hot | extracted core | CI at 355717c |
-| swing_low | 20 | 0.1 V | 0.036 V | ff_hot | extracted core | CI at 355717c |
-| swing_low_g50 (project row) | 50 | 0.1 V | 0.036 V | ff_hot | extracted core | CI at 355717c |
-| swing_high | 20 | 0.1 V | 0.045 V | ff_hot | extracted core | CI at 355717c |
-| swing_high_g50 (project row) | 50 | 0.1 V | 0.045 V | ff_hot | extracted core | CI at 355717c |
-| supply_current (tt only) | 20 | 400 uA | 181 uA | tt | extracted core | CI at 355717c |
-| noise (stretch) | 20 | 35 nV/rtHz | 30.0 nV/rtHz | ff_hot | extracted core | CI at 355717c |
-| noise_g50 (stretch, project row) | 50 | 35 nV/rtHz | 26.6 nV/rtHz | ff_hot | extracted core | CI at 355717c |
-| function_typical | 20 | 1 % | 0.040 % | tt | extracted core | CI at 355717c |
-| function_corners | 20 | 1 % | 0.137 % | ff_hot | extracted core | CI at 355717c |
-| startup | 20 | 50 us | 4.7 us | ss_cold | extracted core | CI at 355717c |
-| gain_change (project row) | 20 to 50 and back | 20 us | 2.3 us | ss_cold | extracted core | CI at 355717c |
-| tap_gate_resistance (project row) | both | 1 kOhm | 693 Ohm | ss_cold | network schematic alone | CI at 355717c |
-| tap_gate_leakage (project row) | both | 1 nA | 0.86 nA | ff_hot | network schematic alone | CI at 355717c |
-| n_dac_headroom (project row) | 20 | 5 % | 1.74 % | ss_cold | extracted core | CI at 355717c |
-| p_dac_headroom (project row) | 20 | 5 % | 1.58 % | ff_hot | extracted core | CI at 355717c |
-| cm_step_recovery (project row) | 20 | 0.5 mV | 0.522 mV, open | ss_cold | extracted core | CI at 355717c |
-| p_dac_loop_margin (project row) | 20 | 55 deg | 68.2 deg | ss_cold | extracted core | CI at 355717c |
-| n_dac_loop_margin (project row) | 20 | 55 deg | 67.7 deg | ff_hot | extracted core | CI at 355717c |
-| model_agreement | 20 | 0.2 mV | 0.037 mV | ss_cold sample 1 | model against the extracted core | CI at 355717c |
-| p_dac_dnl (project row) | 20 | 1 LSB | 0.267 LSB | ss_cold sample 3 | model, weights from the extracted core | CI at 355717c |
-| n_dac_dnl (project row) | 20 | 1 LSB | 0.414 LSB | ss_cold sample 1 | model, weights from the extracted core | CI at 355717c |
-| n_dac_dnl_typical (project row) | 20 | 1 LSB | 0.020 LSB | tt, no mismatch | model, weights from the extracted core | CI at 355717c |
-| trim_yield (stretch) | 20 | 99 % | 100 % of 500 (95 % interval 99.26 to 100 %) | every corner | model, spreads from the schematic core | CI at 355717c |
-| core_area (printed) | | | 318,514 um2 | bounding box of the drawn core | drawn core | CI at 355717c |
+| offset_trimmed | 20 | 0.5 mV | 0.144 mV | tt sample 9 | extracted core | CI at b3da5c3 |
+| offset_trimmed_g50 (project row) | 50, codes from 20 | 0.5 mV | 0.139 mV | tt sample 9 | extracted core | CI at b3da5c3 |
+| offset_held | 20 | 2.0 mV | 0.301 mV | tt sample 8 | extracted core | CI at b3da5c3 |
+| offset_held_stretch (stretch) | 20 | 1.0 mV | 0.301 mV | tt sample 8 | extracted core | CI at b3da5c3 |
+| handover_step | 20 | 0.3 mV | 0.237 mV | tt sample 12 | extracted core | CI at b3da5c3 |
+| trim_converged | 20 | 1 | 1 in all 36 samples | | extracted core | CI at b3da5c3 |
+| offset_untrimmed (printed) | 20 | | 1.009 mV | ff_hot sample 12 | extracted core | CI at b3da5c3 |
+| gain_error | 20 | 1 % | 0.119 % | ff_hot | extracted core | CI at b3da5c3 |
+| gain_error_g50 (project row) | 50 | 1 % | 0.326 % | ff_hot | extracted core | CI at b3da5c3 |
+| bandwidth | 20 | 250 kHz | 356 kHz | ss_cold | extracted core | CI at b3da5c3 |
+| bandwidth_g50 (project row) | 50 | 250 kHz | 334 kHz | ss_cold | extracted core | CI at b3da5c3 |
+| phase_margin | 20 | 60 deg | 63.8 deg | ff_hot | extracted core | CI at b3da5c3 |
+| phase_margin_g50 (project row) | 50 | 60 deg | 67.1 deg | ff_hot | extracted core | CI at b3da5c3 |
+| swing_low | 20 | 0.1 V | 0.036 V | ff_hot | extracted core | CI at b3da5c3 |
+| swing_low_g50 (project row) | 50 | 0.1 V | 0.036 V | ff_hot | extracted core | CI at b3da5c3 |
+| swing_high | 20 | 0.1 V | 0.045 V | ff_hot | extracted core | CI at b3da5c3 |
+| swing_high_g50 (project row) | 50 | 0.1 V | 0.045 V | ff_hot | extracted core | CI at b3da5c3 |
+| supply_current (tt only) | 20 | 400 uA | 181 uA | tt | extracted core | CI at b3da5c3 |
+| noise (stretch) | 20 | 35 nV/rtHz | 30.0 nV/rtHz | ff_hot | extracted core | CI at b3da5c3 |
+| noise_g50 (stretch, project row) | 50 | 35 nV/rtHz | 26.6 nV/rtHz | ff_hot | extracted core | CI at b3da5c3 |
+| function_typical | 20 | 1 % | 0.040 % | tt | extracted core | CI at b3da5c3 |
+| function_corners | 20 | 1 % | 0.137 % | ff_hot | extracted core | CI at b3da5c3 |
+| startup | 20 | 50 us | 4.7 us | ss_cold | extracted core | CI at b3da5c3 |
+| gain_change (project row) | 20 to 50 and back | 20 us | 2.3 us | ss_cold | extracted core | CI at b3da5c3 |
+| tap_gate_resistance (project row) | both | 1 kOhm | 693 Ohm | ss_cold | network schematic alone | CI at b3da5c3 |
+| tap_gate_leakage (project row) | both | 1 nA | 0.86 nA | ff_hot | network schematic alone | CI at b3da5c3 |
+| n_dac_headroom (project row) | 20 | 5 % | 1.74 % | ss_cold | extracted core | CI at b3da5c3 |
+| p_dac_headroom (project row) | 20 | 5 % | 1.58 % | ff_hot | extracted core | CI at b3da5c3 |
+| cm_step_recovery (project row) | 20 | 0.5 mV | 0.522 mV, open | ss_cold | extracted core | CI at b3da5c3 |
+| p_dac_loop_margin (project row) | 20 | 55 deg | 68.2 deg | ss_cold | extracted core | CI at b3da5c3 |
+| n_dac_loop_margin (project row) | 20 | 55 deg | 67.7 deg | ff_hot | extracted core | CI at b3da5c3 |
+| model_agreement | 20 | 0.2 mV | 0.037 mV | ss_cold sample 1 | model against the extracted core | CI at b3da5c3 |
+| p_dac_dnl (project row) | 20 | 1 LSB | 0.267 LSB | ss_cold sample 3 | model, weights from the extracted core | CI at b3da5c3 |
+| n_dac_dnl (project row) | 20 | 1 LSB | 0.414 LSB | ss_cold sample 1 | model, weights from the extracted core | CI at b3da5c3 |
+| n_dac_dnl_typical (project row) | 20 | 1 LSB | 0.020 LSB | tt, no mismatch | model, weights from the extracted core | CI at b3da5c3 |
+| trim_yield (stretch) | 20 | 99 % | 100 % of 500 (95 % interval 99.26 to 100 %) | every corner | model, spreads from the schematic core | CI at b3da5c3 |
+| core_area (printed) | | | 318,514 um2 | bounding box of the drawn core | drawn core | CI at b3da5c3 |
 
 The models configuration, `signoff/colsa.toml`, ended SIGNOFF OPEN, with both planted circuit
 faults caught (phase margin 55.8 deg at ff_hot with half the N-side Miller capacitor, N-DAC DNL
@@ -170,45 +171,47 @@ two-core run.
 |---|---|---|---|---|---|
 | cad3639, clean clone (COLSA architecture, section Sign-off on two cores) | 8 | 26 min 17 s | 157 | 116.5 s | 157 |
 | cad3639, the same under `taskset -c 0,1` (same source) | 2 | 75 min 52 s | 139 | 116.5 s | 139 |
-| 355717c, clean clone under `taskset -c 0,1`, a slower machine | 2 | 71 min 41 s | 139.0 | 226.2 to 305.5 s | 53.0 to 71.6 |
+| 355717c, clean clone under `taskset -c 0,1`, a slower machine, four more simulations beside it | 2 | 71 min 41 s | 139.0 | 226.2 to 305.5 s | 53.0 to 71.6 |
+| b3da5c3, the same, alone on the machine | 2 | 60 min 10 s | 116.1 | 226.2 to 305.5 s | 44.3 to 59.8 |
 
 The reference sample was run at cad3639 on a core of its own beside the CI run at 355717c, twice
 (305.5 s and 259.7 s), and took 226 to 281 s in eight side-by-side pairings on the same machine
 that day, so that machine is 1.9 to 2.6 times slower than the first. Scaled by the fastest of
-these (226.2 s), the run took 71.6 CPU-minutes and 36.9 minutes, within both bounds. A trim sample took 105.7 to
-150.9 s of one core in that run (sample_cpu_s).
+these (226.2 s), the run at b3da5c3 took 59.8 CPU-minutes and 31.0 minutes, within both bounds.
+A trim sample took 81.5 to 109.8 s of one core in that run (sample_cpu_s), and 105.7 to 150.9 s
+in the run at 355717c, beside which the reference samples and two other benches ran.
 
 The table below gives each bench's share, read from the file times of each run's folder, so it is
-approximate (the folders' sum, 138.7 minutes, happens to match GNU time's total, which also holds
-the build, the tests, DRC, LVS and the extraction). Before is the CPU time of the same runs at
-commit cad3639 on the same machine, single `signoff sim` runs of each bench and corner under
-other load (design notes, section Measurement, Sign-off on two cores), times the runs that the
-sign-off makes.
+approximate (the folders' sum, 116.0 minutes in the run at b3da5c3, happens to match GNU time's
+total, which also holds the build, the tests, DRC, LVS and the extraction). Before is the CPU
+time of the same runs at commit cad3639 on the same machine, single `signoff sim` runs of each
+bench and corner under other load (design notes, section Measurement, Sign-off on two cores),
+times the runs that the sign-off makes.
 
-| Bench | Runs | CPU-minutes before (cad3639) | CPU-minutes in the CI run at 355717c | Longest run (min) |
+| Bench | Runs | CPU-minutes before (cad3639) | CPU-minutes in the CI run at b3da5c3 | Longest run (min) |
 |---|---|---|---|---|
-| trim | 36 | 135.8 | 76.8 | 2.5 |
-| model | 9 before, 10 now | 19.5 | 14.3 | 1.7 |
-| step | 3 | 12.4 | 11.1 | 3.8 |
-| loop | 6 | 7.6 | 6.1 | 1.2 |
-| gain | 6 | 16.1 | 5.4 | 1.1 |
-| gainchange | 3 | 13.5 | 3.4 | 1.2 |
-| dacloop | 3 | 5.9 | 2.4 | 0.8 |
-| startup | 3 | 4.3 | 2.0 | 0.7 |
-| noise | 6 | 3.6 | 2.0 | 0.4 |
-| swing | 6 | 3.9 | 1.6 | 0.3 |
-| dac | 3 | 2.5 | 1.3 | 0.5 |
+| trim | 36 | 135.8 | 58.3 | 1.8 |
+| model | 9 before, 10 now | 19.5 | 13.6 | 1.6 |
+| step | 3 | 12.4 | 9.2 | 3.3 |
+| loop | 6 | 7.6 | 5.6 | 1.2 |
+| gain | 6 | 16.1 | 5.3 | 1.3 |
+| gainchange | 3 | 13.5 | 3.7 | 1.3 |
+| dacloop | 3 | 5.9 | 2.2 | 0.8 |
+| startup | 3 | 4.3 | 1.9 | 0.7 |
+| noise | 6 | 3.6 | 1.9 | 0.4 |
+| swing | 6 | 3.9 | 1.4 | 0.3 |
+| dac | 3 | 2.5 | 1.0 | 0.4 |
 | function | 3 | 2.2 | 1.2 | 0.4 |
-| yield | 3 | 1.6 | 1.1 | 0.4 |
+| yield | 3 | 1.6 | 1.2 | 0.4 |
 | iq | 1 | 0.5 | 0.2 | 0.2 |
 | tapgate | 3 | 0.1 | 0.1 | 0.0 |
-| fault miller_half (loop) | 3 | 3.8 | 4.8 | 2.0 |
-| fault ndac_msb_short (model) | 9 before, 1 now | 19.5 | 1.3 | 1.3 |
-| `signoff/colsa_core.toml`, loop | 3 | not timed | 3.6 | 1.6 |
+| fault miller_half (loop) | 3 | 3.8 | 5.0 | 2.1 |
+| fault ndac_msb_short (model) | 9 before, 1 now | 19.5 | 1.5 | 1.5 |
+| `signoff/colsa_core.toml`, loop | 3 | not timed | 2.7 | 1.3 |
 
-In that run the spec check of `signoff/colsa.toml` took 3914 s of wall time, its two planted
-faults 178 s, and `signoff/colsa_core.toml` DRC 49 s, LVS 14 s, extraction 11 s, its loop bench
-135 s and its fault 13 s. `make test` took 40 s of it. Every new bench or setting is timed at one
+In that run the spec check of `signoff/colsa.toml` took 3253 s of wall time, its two planted
+faults 185 s, and `signoff/colsa_core.toml` DRC 47 s, LVS 13 s, extraction 11 s, its loop bench
+100 s and its fault 12 s. `make test` took 38 s of it. Every new bench or setting is timed at one
 corner with `signoff sim` before it joins CI and is entered here.
 
 ## Model
