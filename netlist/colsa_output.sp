@@ -53,9 +53,9 @@ Cw_van VAN VSS 5f
 Cw_ap1 AP1 VSS 3f
 Cw_an1 AN1 VSS 3f
 Cw_out OUT VSS 20f
-Cw_zp ZP VSS 100f  $ mostly the well of XSWP1 and XSWP2
+Cw_zp ZP VSS 10f
 Cw_zn ZN VSS 5f
-Cw_sp SP VSS 15f
+Cw_sp SP VSS 85f  $ the well of XSWP1 and XSWP2, about 500 um2 at the kit's 0.12 fF/um2 with its edge, and 15 fF of wire
 Cw_sn SN VSS 15f
 Cw_g50b G50B VSS 5f
 Cw_g50buf G50BUF VSS 5f
