@@ -3,6 +3,7 @@ COLSA recovery from a common-mode step of the shunt from rail to rail
 .include fixture.sp
 .param vdd=3.3
 .param g50=0
+.csparam gain={20+30*g50}
 
 * SUPPLY AND CODE LEVELS
 Vdd vdd 0 {vdd}
@@ -38,6 +39,9 @@ wrdata step.data v(outmid) v(outpfull) v(outnfull)
 * that end. A plateau whose last 10 us still moves by more than 0.05 mV input-referred gives no
 * settled value, and the run is made to fail. Every measure starts from an impossible value, so
 * one that finds nothing is caught.
+if gain <> 20 and gain <> 50
+  echo Error: g50 must be 0 or 1
+end
 let settle_mv = 0
 let tail_mv = 0
 foreach case mid pfull nfull
@@ -63,8 +67,8 @@ foreach case mid pfull nfull
     echo Error: a deviation measure of case $case found nothing
   end
 
-  let rise_mv = 1e3*rise/20
-  let fall_mv = 1e3*fall/20
+  let rise_mv = 1e3*rise/gain
+  let fall_mv = 1e3*fall/gain
   print rise_mv fall_mv
   if rise_mv > settle_mv
     let settle_mv = rise_mv
@@ -72,11 +76,11 @@ foreach case mid pfull nfull
   if fall_mv > settle_mv
     let settle_mv = fall_mv
   end
-  if 1e3*tailrise/20 > tail_mv
-    let tail_mv = 1e3*tailrise/20
+  if 1e3*tailrise/gain > tail_mv
+    let tail_mv = 1e3*tailrise/gain
   end
-  if 1e3*tailfall/20 > tail_mv
-    let tail_mv = 1e3*tailfall/20
+  if 1e3*tailfall/gain > tail_mv
+    let tail_mv = 1e3*tailfall/gain
   end
 end
 
