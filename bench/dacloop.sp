@@ -1,105 +1,233 @@
-COLSA loop gain of the DAC mirror input loops inside the macro
+COLSA loop gain of the DAC mirror input loops at shares of the tail, and their shut-off
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include fixture.sp
+.include replica.sp
 .param vdd=3.3
 .param g50=0
+
+* TURN-OFF SHARES
+* The P loop turns off where XDPC's 4/65 of the handover current beats XDPB1's 1/16 of the tail,
+* a share of 1 - 65/64, below zero. The N loop turns off once NQ rises, at a tenth of the tail.
+.param p_off_share={1-65/64}
+.param n_off_share=0.1
+.csparam p_off={p_off_share}
+.csparam n_off={n_off_share}
 
 * SUPPLY AND CODE 32
 Vdd vdd 0 {vdd}
 Vmid mid 0 {vdd/2}
 Vhigh high 0 {vdd}
 Vg50 g50 0 {g50*vdd}
-
-* COMMON MODES
-* The DP loop runs while the P pair carries the tail and the DN loop while the N pair does. Each
-* is checked at its pair's trim point and at its rail.
-Vptrim ptrim 0 0.2
-Vprail prail 0 0
-Vntrim ntrim 0 {vdd-0.2}
-Vnrail nrail 0 {vdd}
-Xptrim ptrim ptrim outptrim mid g50 high 0 high 0 vdd fixture
-Xprail prail prail outprail mid g50 high 0 high 0 vdd fixture
-Xntrim ntrim ntrim outntrim mid g50 high 0 high 0 vdd fixture
-Xnrail nrail nrail outnrail mid g50 high 0 high 0 vdd fixture
+* The common mode ramps from VSS to VDD in 1 ms for the handover current, and is set by alter
+* for each operating point.
+Vcm cm 0 DC 0 PWL(0 0 10u 0 1.01m {vdd} 1.03m {vdd})
+Xmacro cm cm out mid g50 high 0 high 0 vdd fixture
 
 * CURRENT INJECTIONS
 * Each loop closes through two nets of the core, the drain of the mirror input (DP, DN) and the
 * mirror gate (GDP, GDN). A current injected into each net in turn gives the impedance matrix
 * of the two, and T = -z12 z21 / (z11 z22) is the return ratio of the follower from drain to
 * gate and the mirror from gate to drain. Nothing is broken, so every operating point stays.
-Iptrimd 0 xptrim.xdut.xop.xcore.dp DC 0 AC 0
-Iptrimg 0 xptrim.xdut.xop.xcore.gdp DC 0 AC 0
-Ipraild 0 xprail.xdut.xop.xcore.dp DC 0 AC 0
-Iprailg 0 xprail.xdut.xop.xcore.gdp DC 0 AC 0
-Intrimd 0 xntrim.xdut.xop.xcore.dn DC 0 AC 0
-Intrimg 0 xntrim.xdut.xop.xcore.gdn DC 0 AC 0
-Inraild 0 xnrail.xdut.xop.xcore.dn DC 0 AC 0
-Inrailg 0 xnrail.xdut.xop.xcore.gdn DC 0 AC 0
+Ipd 0 xmacro.xdut.xop.xcore.dp DC 0 AC 0
+Ipg 0 xmacro.xdut.xop.xcore.gdp DC 0 AC 0
+Ind 0 xmacro.xdut.xop.xcore.dn DC 0 AC 0
+Ing 0 xmacro.xdut.xop.xcore.gdn DC 0 AC 0
+
+* HANDOVER CURRENT AND DAC UNITS
+Xhandover xmacro.xdut.xop.xcore.nti handover_meter
+Xpunit xmacro.xdut.xop.xcore.gdp xmacro.xdut.xop.xcore.fbo punit_meter
+Xnunit xmacro.xdut.xop.xcore.gdn xmacro.xdut.xop.xcore.fto vdd nunit_meter
 
 .option klu
 
 .control
-save v(xptrim.xdut.xop.xcore.dp) v(xptrim.xdut.xop.xcore.gdp) v(xprail.xdut.xop.xcore.dp) v(xprail.xdut.xop.xcore.gdp) v(xntrim.xdut.xop.xcore.dn) v(xntrim.xdut.xop.xcore.gdn) v(xnrail.xdut.xop.xcore.dn) v(xnrail.xdut.xop.xcore.gdn)
-op
+save v(cm) v(xmacro.xdut.xop.xcore.dp) v(xmacro.xdut.xop.xcore.gdp) v(xmacro.xdut.xop.xcore.dn) v(xmacro.xdut.xop.xcore.gdn) v.xhandover.vsense#branch v.xpunit.vsense#branch v.xnunit.vsense#branch
+let supply = @vdd[dc]
 
-* DRAIN AND GATE RUNS
-alter iptrimd acmag = 1
-alter ipraild acmag = 1
-alter intrimd acmag = 1
-alter inraild acmag = 1
-ac dec 20 1k 100meg
-alter iptrimd acmag = 0
-alter ipraild acmag = 0
-alter intrimd acmag = 0
-alter inraild acmag = 0
-alter iptrimg acmag = 1
-alter iprailg acmag = 1
-alter intrimg acmag = 1
-alter inrailg acmag = 1
-ac dec 20 1k 100meg
-
-* PHASE MARGIN AT THE CROSSOVER
-* A loop without a crossover, one whose phase was never found, or one that feeds back with the
-* wrong sign at low frequency reports -180 deg. Each case starts from impossible values, so a
-* measure that finds nothing cannot keep the previous case's figure.
-foreach case ptrim prail
-  let z11 = ac1.v(x{$case}.xdut.xop.xcore.dp)
-  let z21 = ac1.v(x{$case}.xdut.xop.xcore.gdp)
-  let z12 = ac2.v(x{$case}.xdut.xop.xcore.dp)
-  let z22 = ac2.v(x{$case}.xdut.xop.xcore.gdp)
-  let loopgain = -z12*z21/(z11*z22)
-  let loopdb = db(loopgain)
-  let loopphase = 180/pi*cph(loopgain)
-  let unity_hz = -1
-  let phase_deg = -360
-  meas ac unity_hz when loopdb=0 fall=1
-  meas ac phase_deg find loopphase when loopdb=0 fall=1
-  let dc_db = loopdb[0]
-  let p_pm_deg = 180 + phase_deg
-  if abs(loopphase[0]) > 90
-    let p_pm_deg = -180
-  end
-  print dc_db p_pm_deg
+* RESULTS
+* Each analysis opens a plot of its own, so every result is declared here, in the constant
+* plot, before the first run.
+let p_pm_deg = 180
+let n_pm_deg = 180
+let tail = 0
+let share_cm = -1
+foreach case ptrim prail p30 p2off phalf ntrim nrail n30 n2off nhalf
+  let cm_{$case} = -1
+  let pshare_{$case} = -1
+  let nshare_{$case} = -1
+  let pm_{$case} = -180
+  let gdp_{$case} = -1
+  let gdn_{$case} = -1
+  let punit_{$case} = -1
+  let nunit_{$case} = -1
 end
 
-foreach case ntrim nrail
-  let z11 = ac1.v(x{$case}.xdut.xop.xcore.dn)
-  let z21 = ac1.v(x{$case}.xdut.xop.xcore.gdn)
-  let z12 = ac2.v(x{$case}.xdut.xop.xcore.dn)
-  let z22 = ac2.v(x{$case}.xdut.xop.xcore.gdn)
-  let loopgain = -z12*z21/(z11*z22)
-  let loopdb = db(loopgain)
-  let loopphase = 180/pi*cph(loopgain)
-  let unity_hz = -1
-  let phase_deg = -360
-  meas ac unity_hz when loopdb=0 fall=1
-  meas ac phase_deg find loopphase when loopdb=0 fall=1
-  let dc_db = loopdb[0]
-  let n_pm_deg = 180 + phase_deg
-  if abs(loopphase[0]) > 90
-    let n_pm_deg = -180
-  end
-  print dc_db n_pm_deg
+* COMMON MODES
+* Each pair's trim point and rail, and the common modes that give each loop's pair 30 %, twice
+* and half its turn-off share, found on a sweep of the common mode. The tail is the handover
+* current at VDD, where the P pair is off.
+let cm_ptrim = 0.2
+let cm_prail = 0
+let cm_ntrim = supply - 0.2
+let cm_nrail = supply
+let want_p30 = 0.3
+let want_p2off = 2*p_off
+let want_phalf = p_off/2
+let want_n30 = 0.3
+let want_n2off = 2*n_off
+let want_nhalf = n_off/2
+
+* SWEEP
+* A DC sweep of the extracted core needs gmin stepping at nearly every point, so the common mode
+* ramps in a transient that follows it from point to point instead.
+tran 1u 1.03m 0 1u
+let handover = i(v.xhandover.vsense)
+let commonmode = v(cm)
+set share_analysis = tran
+let ppair = 1
+foreach case p30 p2off phalf
+  let target = want_{$case}
+  .include share.inc
+  let cm_{$case} = share_cm
 end
+let ppair = 0
+foreach case n30 n2off nhalf
+  let target = want_{$case}
+  .include share.inc
+  let cm_{$case} = share_cm
+end
+
+* OPERATING POINT OF EACH CASE
+* The share is read again at the operating point, and a case whose share lies more than 10 %
+* from the one wanted is not measured.
+foreach case ptrim prail p30 p2off phalf ntrim nrail n30 n2off nhalf
+  let level = cm_{$case}
+  if level >= 0
+    alter vcm dc = $&level
+    op
+    let nshare_{$case} = i(v.xhandover.vsense)/tail
+    let pshare_{$case} = 1 - nshare_{$case}
+    let gdp_{$case} = v(xmacro.xdut.xop.xcore.gdp)
+    let gdn_{$case} = v(xmacro.xdut.xop.xcore.gdn)
+    let punit_{$case} = i(v.xpunit.vsense)
+    let nunit_{$case} = i(v.xnunit.vsense)
+  end
+end
+foreach case p30 p2off phalf
+  let level = cm_{$case}
+  let miss = abs(pshare_{$case}/want_{$case} - 1)
+  if level >= 0 and miss > 0.1
+    echo Case $case: the share at the operating point lies more than 10 % from the one wanted
+    let cm_{$case} = -1
+  end
+end
+foreach case n30 n2off nhalf
+  let level = cm_{$case}
+  let miss = abs(nshare_{$case}/want_{$case} - 1)
+  if level >= 0 and miss > 0.1
+    echo Case $case: the share at the operating point lies more than 10 % from the one wanted
+    let cm_{$case} = -1
+  end
+end
+
+* P LOOP
+foreach case ptrim prail p30 p2off
+  let level = cm_{$case}
+  if level >= 0
+    alter vcm dc = $&level
+    alter ipd acmag = 1
+    ac dec 20 1 100meg
+    set drainrun = $curplot
+    alter ipd acmag = 0
+    alter ipg acmag = 1
+    ac dec 20 1 100meg
+    alter ipg acmag = 0
+    let z11 = {$drainrun}.v(xmacro.xdut.xop.xcore.dp)
+    let z21 = {$drainrun}.v(xmacro.xdut.xop.xcore.gdp)
+    let z12 = v(xmacro.xdut.xop.xcore.dp)
+    let z22 = v(xmacro.xdut.xop.xcore.gdp)
+    .include margin.inc
+    let pm_{$case} = margin_deg
+  else
+    echo Case $case: no common mode found, margin set to -180 deg
+  end
+  let p_case_cm = cm_{$case}
+  let p_case_share = pshare_{$case}
+  let p_case_pm_deg = pm_{$case}
+  echo Case $case
+  print p_case_cm p_case_share p_case_pm_deg
+  if p_case_pm_deg < p_pm_deg
+    let p_pm_deg = p_case_pm_deg
+  end
+end
+
+* N LOOP
+foreach case ntrim nrail n30 n2off
+  let level = cm_{$case}
+  if level >= 0
+    alter vcm dc = $&level
+    alter ind acmag = 1
+    ac dec 20 1 100meg
+    set drainrun = $curplot
+    alter ind acmag = 0
+    alter ing acmag = 1
+    ac dec 20 1 100meg
+    alter ing acmag = 0
+    let z11 = {$drainrun}.v(xmacro.xdut.xop.xcore.dn)
+    let z21 = {$drainrun}.v(xmacro.xdut.xop.xcore.gdn)
+    let z12 = v(xmacro.xdut.xop.xcore.dn)
+    let z22 = v(xmacro.xdut.xop.xcore.gdn)
+    .include margin.inc
+    let pm_{$case} = margin_deg
+  else
+    echo Case $case: no common mode found, margin set to -180 deg
+  end
+  let n_case_cm = cm_{$case}
+  let n_case_share = nshare_{$case}
+  let n_case_pm_deg = pm_{$case}
+  echo Case $case
+  print n_case_cm n_case_share n_case_pm_deg
+  if n_case_pm_deg < n_pm_deg
+    let n_pm_deg = n_case_pm_deg
+  end
+end
+print p_pm_deg n_pm_deg
+
+* SHUT-OFF
+* Below its turn-off share each loop must leave its DAC off. A P unit on GDP, or an N unit on
+* GDN, then conducts a small part of its current at the pair's trim point. Each loop is judged at
+* half its turn-off share and at the other pair's rail, and a case without an operating point
+* gives 100 %.
+let p_shutoff_pct = 0
+foreach case phalf nrail
+  let p_case_cm = cm_{$case}
+  let p_case_share = pshare_{$case}
+  let p_case_gdp_v = gdp_{$case}
+  let p_case_unit_pct = 100
+  if p_case_cm >= 0 and punit_ptrim > 0
+    let p_case_unit_pct = 100*punit_{$case}/punit_ptrim
+  end
+  echo Case $case
+  print p_case_cm p_case_share p_case_gdp_v p_case_unit_pct
+  if abs(p_case_unit_pct) > p_shutoff_pct
+    let p_shutoff_pct = abs(p_case_unit_pct)
+  end
+end
+let n_shutoff_pct = 0
+foreach case nhalf prail
+  let n_case_cm = cm_{$case}
+  let n_case_share = nshare_{$case}
+  let n_case_gdn_below_vdd_v = supply - gdn_{$case}
+  let n_case_unit_pct = 100
+  if n_case_cm >= 0 and nunit_ntrim > 0
+    let n_case_unit_pct = 100*nunit_{$case}/nunit_ntrim
+  end
+  echo Case $case
+  print n_case_cm n_case_share n_case_gdn_below_vdd_v n_case_unit_pct
+  if abs(n_case_unit_pct) > n_shutoff_pct
+    let n_shutoff_pct = abs(n_case_unit_pct)
+  end
+end
+print p_shutoff_pct n_shutoff_pct
 .endc
 .end
