@@ -37,10 +37,17 @@ let ptrim = 0.2
 let pmid = 0.8
 let prail = 0
 
+* Each DAC is also read in the other pair's region, at that pair's trim point and rail, where
+* its correction must have faded with its own pair.
+let nfartrim = ptrim
+let nfarrail = prail
+let pfartrim = ntrim
+let pfarrail = nrail
+
 * RESULTS
 * Each op opens a plot of its own, and a vector made there is lost once the next op runs. The
 * outputs are therefore declared here, in the constant plot, before the first op.
-foreach name ntrim nmid nrail ptrim pmid prail
+foreach name ntrim nmid nrail nfartrim nfarrail ptrim pmid prail pfartrim pfarrail
   let {$name}0 = 0
   let {$name}63 = 0
 end
@@ -48,7 +55,7 @@ end
 * N-DAC AT CODES 0 AND 63, P CODE 32
 alter vtphigh dc = $&supply
 alter vtplow dc = 0
-foreach point trim mid rail
+foreach point trim mid rail fartrim farrail
   let level = n$point
   alter vcm dc = $&level
   alter vtnhigh dc = 0
@@ -64,7 +71,7 @@ end
 * P-DAC AT CODES 0 AND 63, N CODE 32
 alter vtnhigh dc = $&supply
 alter vtnlow dc = 0
-foreach point trim mid rail
+foreach point trim mid rail fartrim farrail
   let level = p$point
   alter vcm dc = $&level
   alter vtphigh dc = 0
@@ -84,7 +91,12 @@ let n_span_rail_mv = 1e3*(nrail0 - nrail63)/20
 let p_span_trim_mv = 1e3*(ptrim0 - ptrim63)/20
 let p_span_mid_mv = 1e3*(pmid0 - pmid63)/20
 let p_span_rail_mv = 1e3*(prail0 - prail63)/20
+let n_span_fartrim_mv = 1e3*(nfartrim0 - nfartrim63)/20
+let n_span_farrail_mv = 1e3*(nfarrail0 - nfarrail63)/20
+let p_span_fartrim_mv = 1e3*(pfartrim0 - pfartrim63)/20
+let p_span_farrail_mv = 1e3*(pfarrail0 - pfarrail63)/20
 print n_span_trim_mv n_span_mid_mv n_span_rail_mv p_span_trim_mv p_span_mid_mv p_span_rail_mv
+print n_span_fartrim_mv n_span_farrail_mv p_span_fartrim_mv p_span_farrail_mv
 
 * CHANGE OF THE SPAN AWAY FROM THE TRIM POINT
 let n_fade_pct = 100*abs(n_span_mid_mv/n_span_trim_mv - 1)
@@ -95,5 +107,8 @@ let p_fade_pct = 100*abs(p_span_mid_mv/p_span_trim_mv - 1)
 print p_fade_pct
 let p_fade_pct = 100*abs(p_span_rail_mv/p_span_trim_mv - 1)
 print p_fade_pct
+
+.include leak.inc
+print n_leak_pct p_leak_pct leak_pct
 .endc
 .end
