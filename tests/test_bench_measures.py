@@ -253,3 +253,51 @@ def test_nunit_meter_reads_an_n_dac_unit(replicas, gate):
     unit = replicas.value("i(vnprobe)")
     assert unit > 0
     assert replicas.value("i(v.xnunit.vsense)") == pytest.approx(unit, rel=1e-6)
+
+
+# SETTLING AFTER A COMMON-MODE STEP
+
+def edge(rise, fall, tau="1u"):
+    return (f"1.65 + (time > 2u)*(time < 42u)*{rise}*exp(-(time - 2u)/{tau})"
+            f" - (time > 42u)*{fall}*exp(-(time - 42u)/{tau})")
+
+
+def settle(gain, outputs, missing=""):
+    sources = "\n".join(f"B{case} out{case} 0 V={{{law}}}\nR{case} out{case} 0 1k" for case, law in outputs.items())
+    session = run(f"""* settling
+{sources}
+.control
+tran 10n 82u 0 20n
+let gain = {gain}
+set settle_cases = ( {" ".join(outputs)} {missing} )
+.include {BENCH / "settle.inc"}
+.endc""")
+    return session.value("settle_mv")
+
+
+@pytest.mark.parametrize("gain", [20, 50])
+def test_settling_is_referred_to_the_input_at_the_gain(gain):
+    # 3 us after each edge an exponential with a time constant of 1 us is e^-3 of its step.
+    found = settle(gain, {"mid": edge("40m", "10m"), "pfull": edge("20m", "10m"), "nfull": edge("5m", "30m")})
+    assert found == pytest.approx(1e3 * 40e-3 * math.exp(-3) / gain, rel=1e-2)
+
+
+def test_settling_takes_the_worst_edge_in_either_order():
+    first = settle(20, {"mid": edge("10m", "10m"), "pfull": edge("5m", "60m")})
+    second = settle(20, {"mid": edge("5m", "60m"), "pfull": edge("10m", "10m")})
+    assert first == second == pytest.approx(1e3 * 60e-3 * math.exp(-3) / 20, rel=1e-2)
+
+
+def test_settling_fails_where_a_plateau_still_moves():
+    with pytest.raises(SimulationError, match="not settled"):
+        settle(20, {"mid": edge("40m", "40m", tau="10u")})
+
+
+def test_settling_fails_at_another_gain():
+    with pytest.raises(SimulationError, match="g50"):
+        settle(35, {"mid": edge("40m", "10m")})
+
+
+def test_settling_of_a_missing_output_fails():
+    with pytest.raises(SimulationError, match="outpfull"):
+        settle(20, {"mid": edge("40m", "10m")}, missing="pfull")
