@@ -35,7 +35,7 @@ set cycle_cases = ( xlow xhigh )
 set cycle_nets = ( xdut.xop.xcore.dp xdut.xop.xcore.gdp xdut.xop.xcore.dn xdut.xop.xcore.gdn )
 let window = 240u
 .include cycle.inc
-print cycle_mv
+print late_pp_mv cycle_mv
 
 let out_low_v = v(outlow)[length(time)-1]
 let out_high_v = v(vdd)[length(time)-1] - v(outhigh)[length(time)-1]

@@ -83,7 +83,7 @@ let target = 0.3
 # LATE PEAK-TO-PEAK
 
 def late_swing(first, second, window="0.4m", nets="a b"):
-    session = run(f"""* late peak-to-peak
+    session = run(f"""* late swing
 .subckt nets amp=10m
 Va a 0 SIN(1 {{amp}} 10k)
 Vb b 0 EXP(0 1 0 1e-4 1 1)
@@ -99,24 +99,29 @@ set cycle_nets = ( {nets} )
 let window = {window}
 .include {BENCH / "cycle.inc"}
 .endc""")
-    return session.value("cycle_mv"), "\n".join(session.output)
+    return session.value("late_pp_mv"), session.value("cycle_mv"), "\n".join(session.output)
 
 
-def test_late_swing_is_the_largest_in_either_order():
-    assert late_swing("10m", "30m")[0] == pytest.approx(60, rel=2e-3)
-    assert late_swing("30m", "10m")[0] == pytest.approx(60, rel=2e-3)
+def test_late_swing_of_a_cycle_in_either_order():
+    # Four periods of 10 kHz in the last 0.4 ms, each rising and falling by twice the amplitude.
+    for first, second in (("10m", "30m"), ("30m", "10m")):
+        swing, reversal, _ = late_swing(first, second)
+        assert swing == pytest.approx(60, rel=2e-3)
+        assert reversal == pytest.approx(4 * 60, rel=1e-2)
 
 
 def test_late_swing_of_a_settling_net():
-    # A rise of 1 V with a time constant of 0.1 ms moves by e^-6 - e^-10 of it in the last 0.4 ms.
-    found, said = late_swing("0", "0", nets="b")
-    assert found == pytest.approx(1e3 * (math.exp(-6) - math.exp(-10)), rel=2e-2)
+    # A rise of 1 V with a time constant of 0.1 ms moves by e^-6 - e^-10 of it in the last 0.4 ms,
+    # all of it upward.
+    swing, reversal, said = late_swing("0", "0", nets="b")
+    assert swing == pytest.approx(1e3 * (math.exp(-6) - math.exp(-10)), rel=2e-2)
+    assert abs(reversal) < 1e-3
     assert "in xtwo" in said
 
 
 def test_late_swing_window_longer_than_the_run():
-    found, said = late_swing("10m", "30m", window="1.5m")
-    assert found == -1
+    swing, reversal, said = late_swing("10m", "30m", window="1.5m")
+    assert swing == reversal == -1
     assert "shorter than the window" in said
 
 
