@@ -56,6 +56,7 @@ foreach case ptrim prail p30 p2off phalf ntrim nrail n30 n2off nhalf
   let pshare_{$case} = -1
   let nshare_{$case} = -1
   let pm_{$case} = -180
+  let unity_{$case} = -1
   let gdp_{$case} = -1
   let gdn_{$case} = -1
   let punit_{$case} = -1
@@ -148,14 +149,16 @@ foreach case ptrim prail p30 p2off
     let z22 = v(xmacro.xdut.xop.xcore.gdp)
     .include margin.inc
     let pm_{$case} = margin_deg
+    let unity_{$case} = unity_hz
   else
     echo Case $case: no common mode found, margin set to -180 deg
   end
   let p_case_cm = cm_{$case}
   let p_case_share = pshare_{$case}
   let p_case_pm_deg = pm_{$case}
+  let p_case_unity_hz = unity_{$case}
   echo Case $case
-  print p_case_cm p_case_share p_case_pm_deg
+  print p_case_cm p_case_share p_case_pm_deg p_case_unity_hz
   if p_case_pm_deg < p_pm_deg
     let p_pm_deg = p_case_pm_deg
   end
@@ -179,14 +182,16 @@ foreach case ntrim nrail n30 n2off
     let z22 = v(xmacro.xdut.xop.xcore.gdn)
     .include margin.inc
     let pm_{$case} = margin_deg
+    let unity_{$case} = unity_hz
   else
     echo Case $case: no common mode found, margin set to -180 deg
   end
   let n_case_cm = cm_{$case}
   let n_case_share = nshare_{$case}
   let n_case_pm_deg = pm_{$case}
+  let n_case_unity_hz = unity_{$case}
   echo Case $case
-  print n_case_cm n_case_share n_case_pm_deg
+  print n_case_cm n_case_share n_case_pm_deg n_case_unity_hz
   if n_case_pm_deg < n_pm_deg
     let n_pm_deg = n_case_pm_deg
   end
