@@ -23,6 +23,11 @@ Vhighn highn 0 PWL(0 {cm_frac*vdd} 1u {cm_frac*vdd} 2u {cm_frac*vdd-0.15})
 Xhigh highp highn outhigh mid g50 code 0 code 0 vdd fixture
 
 .option noinit
+
+* SOLVER
+* KLU and the default solver gave the same late peak-to-peak of DN at ss, -40 C, 3.6 V and a
+* gain of 50 (112.75 and 112.70 mV), in 261 and 392 s of CPU (signoff sim of overload and its
+* deck without KLU, commit 6fe3dff).
 .option klu
 
 .control
@@ -30,7 +35,9 @@ save v(vdd) v(outlow) v(outhigh) v(xlow.xdut.xop.xcore.dp) v(xlow.xdut.xop.xcore
 tran 1u 600u 0 1u
 
 * LIMIT CYCLE
-* The known cycle has a period of about 120 us, so the last 240 us hold two periods.
+* The last 240 us hold two periods of a cycle of 120 us. The N-DAC loop's cycle at ss, -40 C,
+* 3.6 V and a gain of 50 has a period of 0.90 us here, with DN swinging by 113 mV (signoff sim
+* of overload with its nets written out, commit 6fe3dff).
 set cycle_cases = ( xlow xhigh )
 set cycle_nets = ( xdut.xop.xcore.dp xdut.xop.xcore.gdp xdut.xop.xcore.dn xdut.xop.xcore.gdn )
 let window = 240u
