@@ -106,8 +106,10 @@ foreach case ptrim prail p30 p2off phalf ntrim nrail n30 n2off nhalf
   if level >= 0
     alter vcm dc = $&level
     op
-    let nshare_{$case} = i(v.xhandover.vsense)/tail
-    let pshare_{$case} = 1 - nshare_{$case}
+    if tail > 0
+      let nshare_{$case} = i(v.xhandover.vsense)/tail
+      let pshare_{$case} = 1 - nshare_{$case}
+    end
     let gdp_{$case} = v(xmacro.xdut.xop.xcore.gdp)
     let gdn_{$case} = v(xmacro.xdut.xop.xcore.gdn)
     let punit_{$case} = i(v.xpunit.vsense)
