@@ -49,9 +49,9 @@ XDPK DPS VCPL DPB VDD sky130_fd_pr__pfet_g5v0d10v5 w=22 l=1 ad=6.38 as=6.38 pd=4
 XDPF2 VDD DPS GDP GDP sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XDPB2 GDP VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ 3 uA, keeps the pole of the 9 pF of GDP well above the loop crossover
 * XDPC pulls DPS to VSS once a fifth of the handover current beats XDPB1, which happens where the P pair carries about a tenth of the tail (7.3 % at ss_cold, 12.1 % at tt and 12.5 % at ff_hot in a share sweep of this netlist on the schematic). GDP then falls to VSS and the P-DAC fades fully.
-* XDPC is a whole NTI unit and XDPB1 a slice of XPT, because the old 4 um XDPC ran 9 % below its ratio and never beat XDPB1 at tt or ss_cold. Without XDPK the two balanced over a volt of DPS and left GDP up to 0.4 V above VSS at ss_cold.
+* The former pair, 4/65 of the handover against 1/16 of the tail, never crossed at tt or ss_cold, because XDPB1 runs about 10 % above its part of the tail where XPT's Vsd is small. Without XDPK the two balanced over a volt of DPS and left GDP up to 0.4 V above VSS at ss_cold.
 XDPC DPS NTI VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=13 l=2 ad=3.77 as=3.77 pd=26.58 ps=26.58  $ one NTI unit
-* XDPG drags GDP down on the handover current, so that GDP reaches VSS within about a microsecond of the P pair turning off. On XDPB2 alone GDP ramped for 3 us at ss_cold and coupled through the gates of the units into FBO and FBM.
+* XDPG drags GDP down on the handover current, so that GDP reaches VSS within one to two microseconds of the P pair turning off. On XDPB2 alone GDP ramped for 3 us at ss_cold and coupled through the gates of the units into FBO and FBM.
 XDPG GDP NTI VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=13 l=2 ad=3.77 as=3.77 pd=26.58 ps=26.58  $ one NTI unit
 * Below the turn-off XDPT still feeds DP, which would charge towards SP with nothing to sink it. XDPD holds DP within a diode drop of GDP, so the loop restarts near its working level after an overload.
 XDPD DP DP GDP VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ reverse biased while the loop runs
