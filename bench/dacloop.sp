@@ -6,9 +6,10 @@ COLSA loop gain of the DAC mirror input loops at shares of the tail, and their s
 .param g50=0
 
 * TURN-OFF SHARES
-* The P loop turns off where XDPC's 4/65 of the handover current beats XDPB1's 1/16 of the tail,
-* a share of 1 - 65/64, below zero. The N loop turns off once NQ rises, at a tenth of the tail.
-.param p_off_share={1-65/64}
+* The P loop turns off where XDPC's fifth of the handover current beats XDPB1's 3/16 of the tail,
+* near a tenth of the tail (7.3 to 12.5 % over the three corners on the schematic). The N loop
+* turns off once NQ rises, at a tenth of the tail.
+.param p_off_share=0.1
 .param n_off_share=0.1
 .csparam p_off={p_off_share}
 .csparam n_off={n_off_share}

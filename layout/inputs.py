@@ -6,8 +6,11 @@ def draw_inputs(canvas, x, y):
     items = [
         Capacitors([("DP", "VSS", 28.0, 28.0), ("DN", "VSS", 24.0, 24.0)]),
         # SINKS ON THE HANDOVER CURRENT AND VBN, fingers of 4: XDPB2 and XDPC, then XDNB and XDNQ
-        Mos("n", 2.0, 4.0, ["GDP", "VBN", "VBN", "VBN", "NTI", "DPS"], ["GDP", "GDP", "VSS", "GDP", "VSS", "DPS", "DPS"],
-            "VSS"),
+        Mos("n", 2.0, 4.0, ["GDP", "VBN", "VBN", "VBN", "GDP"], ["GDP", "GDP", "VSS", "GDP", "VSS", "VSS"], "VSS"),
+        # P-DAC TURN-OFF: XDPC and XDPG, one handover unit of 13/2 each
+        Mos("n", 2.0, 13.0, ["DPS", "NTI", "NTI", "GDP"], ["DPS", "DPS", "VSS", "GDP", "GDP"], "VSS"),
+        # DP HOLD: XDPD, two fingers of 4 from DP to GDP
+        Mos("n", 1.0, 4.0, ["DP", "DP", "DP", "DP"], ["DP", "DP", "GDP", "DP", "DP"], "VSS"),
         Mos("n", 2.0, 4.0, ["VSS"] + ["NTI"] * 6 + ["VSS"], ["VSS", "VSS", "DNL", "VSS", "NQ", "VSS", "NQ", "VSS", "VSS"],
             "VSS"),
         # NQ PULL-UP, GATE LIFT AND DN LIFT next to the NQ sink, so NQ stays short
@@ -19,13 +22,15 @@ def draw_inputs(canvas, x, y):
         Mos("n", 1.0, 4.0, ["DPS"], ["GDP", "VDD"], "GDP", isolated=True, dummies=False),
         Mos("n", 1.0, 20.0, ["DN"] * 2, ["DNS", "VDD", "DNS"], "DNS", isolated=True, dummies=False),
         # PMOS IN N-WELLS ON THEIR SOURCES
-        Mos("p", 2.0, 1.0, ["DP"], ["DPS", "VSS"], "DPS", dummies=False),
+        Mos("p", 2.0, 3.0, ["DP"], ["DPS", "VSS"], "DPS", dummies=False),
         Mos("p", 1.0, 16.0, ["DNL"], ["DNS", "DNL"], "DNS", dummies=False),
         Mos("p", 1.0, 16.0, ["DNL"] * 2, ["GDN", "VSS", "GDN"], "GDN", dummies=False),
         # VBP SOURCES
-        Mos("p", 2.0, 8.0, ["VDD", "VBP", "DPS"], ["VDD", "VDD", "DPS", "DPS"], "VDD"),
+        Mos("p", 2.0, 8.0, ["VDD", "VBP", "VBP", "VBP", "DPB"], ["VDD", "VDD", "DPB", "VDD", "DPB", "DPB"], "VDD"),
+        # XDPB1'S CASCODE
+        Mos("p", 1.0, 11.0, ["DPB", "VCPL", "VCPL", "DPB"], ["DPB", "DPB", "DPS", "DPB", "DPB"], "VDD"),
         Mos("p", 10.0, 0.42, ["VBP"], ["VDD", "GDN"], "VDD", dummies=False),
     ]
-    pins = ["DP", "DN", "GDP", "GDN", "NTI", "VBN", "VBP", "VDD", "VSS"]
+    pins = ["DP", "DN", "GDP", "GDN", "NTI", "VBN", "VBP", "VCPL", "VDD", "VSS"]
     # NQ switches the gate lift, so its strap runs between the two supplies, away from DNL
     return draw(canvas, x, y, items, pins, first=["VSS", "NQ", "VDD"])
