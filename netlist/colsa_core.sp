@@ -150,10 +150,13 @@ XDNL DNL DNL DNS DNS sky130_fd_pr__pfet_g5v0d10v5 w=16 l=1 ad=4.64 as=4.64 pd=32
 * The shifter runs on a copy of the handover current, so the class-AB pair shuts off with the N pair, XDNU lifts GDN close to VDD and the N-DAC fades fully.
 XDNB DNL NTI VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 2 uA at the full handover current
 XDNP VSS DNL GDN GDN sky130_fd_pr__pfet_g5v0d10v5 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ hundreds of uA while GDN slews down
+* XDNK draws a fixed multiple of the loop's current through XDNP, so the follower's pole at GDN rises with the loop's crossover. In overload FTO or FTM falls to SN and XDNT takes about eight times its share (overload transient at ss, -40 C, 3.6 V, gain 50, schematic), and on the handover copy alone the loop ran in a limit cycle there.
+XDNK GDN GDN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=48 l=2 ad=13.92 as=13.92 pd=96.58 ps=96.58  $ diode, about ten times XDNI
 XDNU GDN VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ 10 nA
-* Once the handover current is gone NQ rises and XDNV lifts GDN by some 0.2 V within a microsecond. A slow ramp of GDN would couple through the gates of the units into FTO and FTM for several microseconds.
+* NQ rises once XDNQ's copy of the handover current falls below XDNR's, at about 3 % of the tail. XDNO then lifts DNL so XDNP lets go of GDN, and XDNV lifts GDN within a microsecond, so the loop opens instead of running on a few nA. A slow ramp of GDN would couple through the gates of the units into FTO and FTM for several microseconds.
 XDNQ NQ NTI VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ 4 uA at the full handover current
-XDNR NQ VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ about 0.4 uA, so NQ stays low until the N pair carries less than a tenth of the tail, and moves within a few hundred ns against the NQ wiring
+XDNR NQ VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ one eighth of a VBP unit against 16/65 of the handover current, so the turn-off share is 0.125/(16 x 0.246) = 3.2 %
+XDNO VDD NQ DNL DNL sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ lifts DNL with NQ, so XDNP lets go of GDN
 XDNV VDD NQ GDN GDN sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ a few uA while GDN is low, none once it nears VDD
 * XDNW holds DN near its working level while the N pair is off. Left to leakage DN sat 0.5 V low at tt, and at the next
 * rising edge of the common mode the follower drove GDN far down, DN overshot and came back only on XDNT's 0.1 uA.
