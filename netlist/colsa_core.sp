@@ -150,7 +150,7 @@ XDNL DNL DNL DNS DNS sky130_fd_pr__pfet_g5v0d10v5 w=16 l=1 ad=4.64 as=4.64 pd=32
 * The shifter runs on a copy of the handover current, so the class-AB pair shuts off with the N pair, XDNU lifts GDN close to VDD and the N-DAC fades fully.
 XDNB DNL NTI VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 2 uA at the full handover current
 XDNP VSS DNL GDN GDN sky130_fd_pr__pfet_g5v0d10v5 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ hundreds of uA while GDN slews down
-* XDNK draws a fixed multiple of the loop's current through XDNP, so the follower's pole at GDN rises with the loop's crossover. In overload FTO or FTM falls to SN and XDNT takes about eight times its share (overload transient at ss, -40 C, 3.6 V, gain 50, schematic), and on the handover copy alone the loop ran in a limit cycle there.
+* XDNK draws a fixed multiple of the loop's current through XDNP, so the follower's pole at GDN rises with the loop's crossover. In overload FTO or FTM falls to SN and XDNT takes over ten times its share (overload transient at ss, -40 C, 3.6 V, gain 50, schematic), and on the handover copy alone the loop ran in a limit cycle there.
 XDNK GDN GDN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ diode, W/L five times XDNI, 6.7 to 7.6 times its current at the N trim point over the three corners (schematic); wider held GDN up after a rising common-mode edge at ss_cold
 XDNU GDN VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ 10 nA
 * NQ rises once XDNQ's copy of the handover current falls below XDNR's, at 3.2 % of the tail by the ratio and at 3.5 to 5.8 % in the schematic at ff_hot, tt and ss_cold. XDNO then lifts DNL so XDNP lets go of GDN, and XDNV lifts GDN within a microsecond, so the loop opens instead of running on a few nA. A slow ramp of GDN would couple through the gates of the units into FTO and FTM for several microseconds.
