@@ -13,10 +13,11 @@ def draw_inputs(canvas, x, y):
         Mos("n", 1.0, 4.0, ["DP", "DP", "DP", "DP"], ["DP", "DP", "GDP", "DP", "DP"], "VSS"),
         Mos("n", 2.0, 4.0, ["VSS"] + ["NTI"] * 6 + ["VSS"], ["VSS", "VSS", "DNL", "VSS", "NQ", "VSS", "NQ", "VSS", "VSS"],
             "VSS"),
-        # NQ PULL-UP, GATE LIFT AND DN LIFT next to the NQ sink, so NQ stays short
+        # NQ PULL-UP, GATE LIFT, DN LIFT AND DNL LIFT next to the NQ sink, so NQ stays short
         Mos("p", 4.0, 2.0, ["VBP"], ["VDD", "NQ"], "VDD", dummies=False),
         Mos("n", 1.0, 4.0, ["NQ"], ["GDN", "VDD"], "GDN", isolated=True, dummies=False),
         Mos("n", 1.0, 1.0, ["NQ"], ["DN", "VDD"], "DN", isolated=True, dummies=False),
+        Mos("n", 1.0, 1.0, ["NQ"], ["DNL", "VDD"], "DNL", isolated=True, dummies=False),
         # FOLLOWERS IN ISOLATED P-WELLS ON THEIR SOURCES
         Mos("n", 1.0, 20.0, ["DN"] * 4, ["GDN", "VDD", "GDN", "VDD", "GDN"], "GDN", isolated=True, dummies=False),
         Mos("n", 1.0, 4.0, ["DPS"], ["GDP", "VDD"], "GDP", isolated=True, dummies=False),
@@ -27,6 +28,8 @@ def draw_inputs(canvas, x, y):
         Mos("p", 1.0, 16.0, ["DNL"] * 2, ["GDN", "VSS", "GDN"], "GDN", dummies=False),
         # VBP SOURCES
         Mos("p", 2.0, 8.0, ["VDD", "VBP", "VBP", "VBP", "DPB"], ["VDD", "VDD", "DPB", "VDD", "DPB", "DPB"], "VDD"),
+        # GDN DIODE: XDNK, two fingers of 12
+        Mos("p", 2.0, 12.0, ["VDD", "GDN", "GDN", "VDD"], ["VDD", "VDD", "GDN", "VDD", "VDD"], "VDD"),
         # XDPB1'S CASCODE
         Mos("p", 1.0, 11.0, ["DPB", "VCPL", "VCPL", "DPB"], ["DPB", "DPB", "DPS", "DPB", "DPB"], "VDD"),
         Mos("p", 10.0, 0.42, ["VBP"], ["VDD", "GDN"], "VDD", dummies=False),
