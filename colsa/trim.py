@@ -36,11 +36,11 @@ TEMPERATURES = (-40.0, 25.0, 125.0)
 STEP_MARGIN = 0.2         # V kept from each rail in the handover step
 
 # STAIRCASE SWEEP
-# Each level is held for 400 ms, because around the handover the DAC inputs and the idle pair's
-# tail settle through currents of a few nA, and when hot the N-DAC input loop rings for
-# milliseconds and starts up slowly where the N pair begins to conduct. A long hold costs little, since the time step grows once a level has settled. The ramps
-# are slow as well, because a fast one sets off the fast loops, which then need steps of ns.
-HOLD = 400e-3             # s at each common-mode level
+# Each level is held for 40 ms. Wherever the DAC input loops are closed they cross over above
+# 10 kHz, and below their turn-off they open cleanly, so no level rings for milliseconds any more.
+# Every level still has to agree within SETTLE_LIMIT between its two reads. The ramps are slow,
+# because a fast one sets off the fast loops, which then need steps of ns.
+HOLD = 40e-3              # s at each common-mode level
 RAMP = 1e-3               # s from one level to the next
 EARLY = 0.5               # settling read, as a fraction of the hold
 MAX_STEP = HOLD / 4

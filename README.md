@@ -293,7 +293,7 @@ sign-off tool sets for its decks. Every operating point of the macro needs gmin 
 its weak-inversion branches on the kit's 5 V models do not converge by plain Newton iteration
 (Design notes, section Measurement). The session solves with KLU. The search and the mid-supply
 check read separate operating points. Each sweep is one transient instead, in which the common
-mode climbs a staircase of levels, each reached by a 1 ms ramp and held for 400 ms, so only its
+mode climbs a staircase of levels, each reached by a 1 ms ramp and held for 40 ms, so only its
 first operating point needs gmin stepping. The levels lie every 50 mV within 0.3 V of each rail
 and through the handover (0.8 V to 1.6 V at -40 C, 0.8 V to 1.65 V at 25 C, 0.7 V to 1.8 V at
 125 C), and every 0.2 V between, where one pair works alone and the curve is smooth. Every level
