@@ -157,17 +157,19 @@ XDNL DNL DNL DNS DNS sky130_fd_pr__pfet_g5v0d10v5 w=16 l=1 ad=4.64 as=4.64 pd=32
 XDNB DNL NTI VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 2 uA at the full handover current
 XDNP VSS DNL GDN GDN sky130_fd_pr__pfet_g5v0d10v5 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ hundreds of uA while GDN slews down
 * XDNK draws a fixed multiple of the loop's current through XDNP, so the follower's pole at GDN rises with the loop's crossover. In overload FTO or FTM falls to SN and XDNT takes over ten times its share (overload transient at ss, -40 C, 3.6 V, gain 50, schematic), and on the handover copy alone the loop ran in a limit cycle there.
-XDNK GDN GDN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ diode, W/L five times XDNI, 6.7 to 7.6 times its current at the N trim point over the three corners (schematic); wider held GDN up after a rising common-mode edge at ss_cold
+* XDNK is sized against XCDN. With XCDN at 16 um, W 32 left DN and GDN in a cycle of 2 uV in that overload and W 40 is quiet, while every extra micrometre slows DN's recovery after a rising common-mode edge (overload and step benches at ss_cold on the extracted core with the sizes patched in).
+XDNK GDN GDN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ diode, W/L eight times that of XDNI1..8 together
 XDNU GDN VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ 10 nA
 * NQ rises once XDNQ's copy of the handover current falls below XDNR's, at 3.2 % of the tail by the ratio and at 3.5 to 5.8 % in the schematic at ff_hot, tt and ss_cold. XDNO then lifts DNL so XDNP lets go of GDN, and XDNV lifts GDN within a microsecond, so the loop opens instead of running on a few nA. A slow ramp of GDN would couple through the gates of the units into FTO and FTM for several microseconds.
 XDNQ NQ NTI VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ 4 uA at the full handover current
 XDNR NQ VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ one eighth of a VBP unit against 16/65 of the handover current, so the turn-off share is 0.125/(16 x 0.246) = 3.2 %
 XDNO VDD NQ DNL DNL sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ lifts DNL with NQ, so XDNP lets go of GDN
-XDNV VDD NQ GDN GDN sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ a few uA while GDN is low, none once it nears VDD
+XDNV VDD NQ GDN GDN sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ wide, so GDN leaves the units' working range quickly at a falling common-mode edge
 * XDNW holds DN near its working level while the N pair is off. Left to leakage DN sat 0.5 V low at tt, and at the next
 * rising edge of the common mode the follower drove GDN far down, DN overshot and came back only on XDNT's 0.1 uA.
-XDNW VDD NQ DN DN sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ lifts DN to NQ less a leakage Vgs, off once the N pair carries a tenth of the tail
-XCDN DN VSS sky130_fd_pr__cap_mim_m3_1 w=24 l=24  $ dominant pole, low enough for the long mirror units at ff_hot and fast enough at ss_cold
+XDNW VDD NQ DN DN sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ lifts DN to NQ less a leakage Vgs, off once the N pair carries a few % of the tail
+* At a rising common-mode edge GDN and DNS restart from near VDD, and their fall couples through the gates of XDNF and XDNS into DN, which dips 0.3 V below its working level. XCDN sets how fast the loop takes that back. At 24 um GDN was still 8 mV low 3 us after the edge, 1.1 mV input-referred at OUT (one-macro copy of the step deck at ss_cold, extracted core).
+XCDN DN VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16  $ dominant pole, low enough for the long mirror units at ff_hot and fast enough at ss_cold
 XDNI1 DN GDN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 8 input units, mirror gain 8
 XDNI2 DN GDN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XDNI3 DN GDN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58
