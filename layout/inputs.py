@@ -4,7 +4,7 @@ from stack import Capacitors, Mos, draw
 def draw_inputs(canvas, x, y):
     """Low-voltage inputs of both DAC mirrors: followers, their bias and the loop capacitors."""
     items = [
-        Capacitors([("DP", "VSS", 28.0, 28.0), ("DN", "VSS", 24.0, 24.0)]),
+        Capacitors([("DP", "VSS", 28.0, 28.0), ("DN", "VSS", 16.0, 16.0)]),
         # SINKS ON THE HANDOVER CURRENT AND VBN, fingers of 4: XDPB2 and XDPC, then XDNB and XDNQ
         Mos("n", 2.0, 4.0, ["GDP", "VBN", "VBN", "VBN", "GDP"], ["GDP", "GDP", "VSS", "GDP", "VSS", "VSS"], "VSS"),
         # P-DAC TURN-OFF: XDPC and XDPG, one handover unit of 13/2 each
@@ -15,8 +15,8 @@ def draw_inputs(canvas, x, y):
             "VSS"),
         # NQ PULL-UP, GATE LIFT, DN LIFT AND DNL LIFT next to the NQ sink, so NQ stays short
         Mos("p", 4.0, 2.0, ["VBP"], ["VDD", "NQ"], "VDD", dummies=False),
-        Mos("n", 1.0, 4.0, ["NQ"], ["GDN", "VDD"], "GDN", isolated=True, dummies=False),
-        Mos("n", 1.0, 1.0, ["NQ"], ["DN", "VDD"], "DN", isolated=True, dummies=False),
+        Mos("n", 1.0, 4.0, ["NQ"] * 4, ["GDN", "VDD", "GDN", "VDD", "GDN"], "GDN", isolated=True, dummies=False),
+        Mos("n", 1.0, 4.0, ["NQ"], ["DN", "VDD"], "DN", isolated=True, dummies=False),
         Mos("n", 1.0, 1.0, ["NQ"], ["DNL", "VDD"], "DNL", isolated=True, dummies=False),
         # FOLLOWERS IN ISOLATED P-WELLS ON THEIR SOURCES
         Mos("n", 1.0, 20.0, ["DN"] * 4, ["GDN", "VDD", "GDN", "VDD", "GDN"], "GDN", isolated=True, dummies=False),
@@ -28,8 +28,8 @@ def draw_inputs(canvas, x, y):
         Mos("p", 1.0, 16.0, ["DNL"] * 2, ["GDN", "VSS", "GDN"], "GDN", dummies=False),
         # VBP SOURCES
         Mos("p", 2.0, 8.0, ["VDD", "VBP", "VBP", "VBP", "DPB"], ["VDD", "VDD", "DPB", "VDD", "DPB", "DPB"], "VDD"),
-        # GDN DIODE: XDNK, two fingers of 12
-        Mos("p", 2.0, 12.0, ["VDD", "GDN", "GDN", "VDD"], ["VDD", "VDD", "GDN", "VDD", "VDD"], "VDD"),
+        # GDN DIODE: XDNK, two fingers of 20
+        Mos("p", 2.0, 20.0, ["VDD", "GDN", "GDN", "VDD"], ["VDD", "VDD", "GDN", "VDD", "VDD"], "VDD"),
         # XDPB1'S CASCODE
         Mos("p", 1.0, 11.0, ["DPB", "VCPL", "VCPL", "DPB"], ["DPB", "DPB", "DPS", "DPB", "DPB"], "VDD"),
         Mos("p", 10.0, 0.42, ["VBP"], ["VDD", "GDN"], "VDD", dummies=False),
