@@ -45,14 +45,14 @@ XDPT1 DP VIP SP SP sky130_fd_pr__pfet_g5v0d10v5 w=2.2 l=1 ad=0.638 as=0.638 pd=4
 XDPT2 DP VIN SP SP sky130_fd_pr__pfet_g5v0d10v5 w=2.2 l=1 ad=0.638 as=0.638 pd=4.98 ps=4.98
 XDPF1 VSS DP DPS DPS sky130_fd_pr__pfet_g5v0d10v5 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ narrow for a large Vsg
 * XDPB1 and XDPK are a scaled copy of XPT and XSW. XDPK has its own well on DPB and its gate on a filtered copy of VSW, so DPB follows SP and XDPB1 sees the small Vsd of XPT in the handover. With the cascode gate on VCPL and its well at VDD, XDPB1 carried 0.171 to 0.187 of the current of XPT at the turn-off instead of 3/16, and the turn-off moved between 7.3 and 15 % of the tail over the corners.
-XDPB1 DPB VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=24.5 l=2 ad=7.105 as=7.105 pd=49.58 ps=49.58  $ 49/256 of XPT, 3.1 uA
+XDPB1 DPB VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=24.5 l=2 ad=7.105 as=7.105 pd=49.58 ps=49.58  $ 49/256 of XPT, 3.25 uA at tt
 XDPK DPS VSWK DPB DPB sky130_fd_pr__pfet_g5v0d10v5 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ 3/16 of XSW, so DPS drops to VSS on a few % of excess current
 * XDPR and XCSW keep the swing of DPS out of VSW. With the gate of XDPK on VSW itself, each swing of DPS moved VSW by up to 30 mV through the gate, which moved the handover, and after a common-mode step at ss_cold the loop turned back on four times (the step testbench on the schematic with DPS saved).
 XDPR VSW VSWK VSS sky130_fd_pr__res_high_po w=0.69 l=100
 XCSW VSWK VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 XDPF2 VDD DPS GDP GDP sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XDPB2 GDP VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ 3 uA, keeps the pole of the 9 pF of GDP well above the loop crossover
-* XDPC pulls DPS to VSS once a fifth of the handover current beats XDPB1, which happens where the P pair carries 4 % of the tail (3.8 to 4.2 % at tt, ss_cold, ff_hot, ss -40 C 3.6 V and ff 125 C 2.7 V in a share sweep of this netlist on the schematic). GDP then falls to VSS and the P-DAC fades fully.
+* XDPC pulls DPS to VSS once a fifth of the handover current beats XDPB1, which happens where the P pair carries 4 % of the tail (3.8 to 4.2 % at tt, ss_cold, ff_hot, ss -40 C 3.6 V and ff 125 C 2.7 V in a share sweep of this netlist on the schematic). GDP then falls to VSS and the P-DAC fades fully. Mismatch moves the turn-off by about 3 % of the tail (1 sigma over 20 mismatch draws of the same sweep at tt), and one draw in 20 did not turn off at all.
 XDPC DPS NTI VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=13 l=2 ad=3.77 as=3.77 pd=26.58 ps=26.58  $ one NTI unit
 * XDPG drags GDP down on the handover current, so that GDP reaches VSS within one to two microseconds of the P pair turning off. On XDPB2 alone GDP ramped for 3 us at ss_cold and coupled through the gates of the units into FBO and FBM.
 XDPG GDP NTI VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=13 l=2 ad=3.77 as=3.77 pd=26.58 ps=26.58  $ one NTI unit
