@@ -21,7 +21,7 @@ def draw(path):
     # BLOCKS, left to right on one baseline
     blocks = []
     x = 0.0
-    for draw_block in (pairs.draw, inputs.draw_inputs, dac.draw, cascode.draw_bottom, cascode.draw_top,
+    for draw_block in (pairs.draw, inputs.draw_p_inputs, inputs.draw_n_inputs, dac.draw, cascode.draw_bottom, cascode.draw_top,
                        cascode.draw_resistors):
         block = draw_block(canvas, x, 0.0)
         blocks.append(block)
