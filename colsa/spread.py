@@ -268,7 +268,8 @@ def _degeneration(device, resistors):
 def _dac_roles(pair, mos):
     gate, node_in = DAC_GATE[pair], DAC_INPUT[pair]
     folds = set(FOLD[pair].values())
-    mirror = [device for device in mos if device.gate == gate]
+    # A diode on the gate (XDNK) loads the follower and mirrors nothing
+    mirror = [device for device in mos if device.gate == gate and device.drain != gate]
     tail = [device for device in mos if device.source == TAIL[pair] and device.drain == node_in]
     inputs = [device for device in mirror if device.drain == node_in]
     fixed = [device for device in mirror if device.drain in folds]

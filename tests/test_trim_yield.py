@@ -91,6 +91,7 @@ def core_text():
     ("XRTO VDD STO VSS", "XRTO VDD STX VSS"),          # a folding source without its resistor
     ("XCNO GN VCNL FBO", "XCNO GN VCNL FBX"),          # a folding node without its cascode
     ("XPP1 FBO VIP SP", "XPP1 FBO VIN SP"),            # a pair device on the wrong input
+    ("XDN0U1 ND0 GDN", "XDN0U1 NDX GDN"),             # a unit whose drain no switch steers
     ("w=288 l=1", "w=2x88 l=1"),                       # a size that is not a number
     (".ends colsa_core", ""),                          # no end
 ])
