@@ -6,12 +6,11 @@ COLSA loop gain of the DAC mirror input loops at shares of the tail, and their s
 .param g50=0
 
 * TURN-OFF SHARES
-* The P loop turns off where XDPC's fifth of the handover current beats XDPB1, a copy of the tail at
-* the tail's own Vsd, 4 % of the tail (3.8 to 4.2 % over the three corners and two crossings on the
-* schematic). The N loop turns off once NQ rises, where XDNQ's 16/65 of the handover current falls
-* below XDNR's eighth of a VBP unit, 3.2 % of the tail (3.5 to 5.8 % over the three corners on the
-* schematic).
-.param p_off_share=0.04
+* The P loop turns off where XDPC's two fifths of the handover current beat XDPB1, 3/8 of a copy
+* of the tail at the tail's own Vsd, 6.25 % of the tail by ratio. The N loop turns off once NQ
+* rises, where XDNQ's 16/65 of the handover current falls below XDNR's eighth of a VBP unit,
+* 3.2 % of the tail by ratio (3.5 to 5.8 % over the three corners on the schematic).
+.param p_off_share=0.06
 .param n_off_share=0.032
 .csparam p_off={p_off_share}
 .csparam n_off={n_off_share}

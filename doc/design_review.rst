@@ -7,9 +7,7 @@ case. The plan was fixed before any circuit was drawn. A second reading of the p
 specification later added rows 9 and 10. A reading of the landed schematics and benches, before
 the core was drawn, added rows 11 to 17, and a reading of the plan for the two mode pins and the
 whole macro drawn added rows 18 to 21. A reading of the plan for sign-off on two cores and for
-the DAC input loops over the whole fade found rows 22 to 26. Rows 24 to 26 are fixed below, and
-rows 22 and 23, on the DAC input loops at small shares, join the table with that circuit work.
-The table keeps the result. Rows, benches and
+the DAC input loops over the whole fade found rows 22 to 26. The table keeps the result. Rows, benches and
 figures are the ones named in ``signoff/colsa.toml`` and the specification's limits.
 
 .. list-table::
@@ -210,6 +208,31 @@ figures are the ones named in ``signoff/colsa.toml`` and the specification's lim
        second search, the ``gain`` bench sweeps only its two ends, and every new bench was timed
        at one corner before it joined CI. The README keeps a budget table.
      - CI wall time; the README's budget table
+   * - 22
+     - Phase margin of the DAC input loops at a 1 % share. Each loop is switched off on purpose
+       below a small share, so at 1 % there is no loop to measure, and a kept loop crosses over
+       near 1 to 2.5 kHz with its dominant pole at a few Hz, which a sweep from 1 kHz reads as
+       -180 deg. A common mode typed 10 mV off moves the share by a third.
+     - high
+     - 55 deg at shares of 100 %, 30 % and twice each loop's designed turn-off share (4 % for the
+       P loop, 3.2 % for the N loop), each share set at the corner from the handover current
+       against the tail's, read through a copy of the handover diode, with the AC sweep from 1 Hz.
+       Below the turn-off a clean shut-off, and no limit cycle in overload. Both loops were mended
+       for it (design notes, section Input stage).
+     - ``dacloop`` at every corner (p_dac_loop_margin, n_dac_loop_margin, p_dac_shutoff,
+       n_dac_shutoff); ``overload`` at every corner and at ss, -40 C, 3.6 V (dac_loop_overload,
+       dac_loop_overload_g50, dac_loop_overload_high_supply); ``swing`` at the crossings
+   * - 23
+     - Two of the suggested loop fixes break other rows. A follower biased from a current that
+       never fades left 13 % of the P-DAC's current flowing at ff, 125 C, about 0.44 mV of
+       correction at TP 63 in the N region. A dominant pole moved to a node whose conductance does
+       not fade meets the fading pole at some share, with a margin near 7 deg there.
+     - high
+     - Neither was built. Each follower's bias fades with its loop or has its own off path (XDPC
+       and XDPG on the P side, NQ with XDNV, XDNW and XDNO on the N side), and the dominant poles
+       stay on DP and DN, whose conductance fades with the loop. The fade is held by a project row.
+     - ``dac`` at every corner (dac_leak, 1 % of each DAC's span at its trim point); ``model``
+       (model_agreement)
    * - 24
      - The planted DAC fault aimed at a one-minute transistor bench would escape. The ``dac``
        bench's rows are ratios of spans, and two units missing from the N-DAC's MSB scale every

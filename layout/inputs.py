@@ -9,17 +9,17 @@ def draw_p_inputs(canvas, x, y):
         Resistors(0.69, [("VSW", "VSWK", [25.0] * 4)]),
         # GDP SINK ON VBN: XDPB2, three fingers of 4
         Mos("n", 2.0, 4.0, ["GDP", "VBN", "VBN", "VBN", "GDP"], ["GDP", "GDP", "VSS", "GDP", "VSS", "VSS"], "VSS"),
-        # P-DAC TURN-OFF: XDPC and XDPG, one handover unit of 13/2 each
-        Mos("n", 2.0, 13.0, ["DPS", "NTI", "NTI", "GDP"], ["DPS", "DPS", "VSS", "GDP", "GDP"], "VSS"),
+        # P-DAC TURN-OFF: XDPG, XDPC1 and XDPC2, handover units of 13/2
+        Mos("n", 2.0, 13.0, ["GDP", "NTI", "NTI", "NTI", "VSS"], ["GDP", "GDP", "VSS", "DPS", "VSS", "VSS"], "VSS"),
         # DP HOLD: XDPD, two fingers of 4 from DP to GDP
         Mos("n", 1.0, 4.0, ["DP", "DP", "DP", "DP"], ["DP", "DP", "GDP", "DP", "DP"], "VSS"),
         # FOLLOWERS IN WELLS ON THEIR SOURCES
         Mos("n", 1.0, 4.0, ["DPS"], ["GDP", "VDD"], "GDP", isolated=True, dummies=False),
-        Mos("p", 2.0, 3.0, ["DP"], ["DPS", "VSS"], "DPS", dummies=False),
-        # XDPB1 ON VBP, seven fingers of 3.5
-        Mos("p", 2.0, 3.5, ["VDD"] + ["VBP"] * 7 + ["DPB"], ["VDD", "VDD"] + ["DPB", "VDD"] * 3 + ["DPB", "DPB"], "VDD"),
-        # XDPB1'S CASCODE, a copy of XSW in a well of its own on DPB
-        Mos("p", 1.0, 8.0, ["VSWK"] * 3, ["DPB", "DPS", "DPB", "DPS"], "DPB", dummies=False),
+        Mos("p", 2.0, 6.5, ["DP"], ["DPS", "VSS"], "DPS", dummies=False),
+        # XDPB1 ON VBP, three fingers of 16 as in XPT
+        Mos("p", 2.0, 16.0, ["VDD", "VBP", "VBP", "VBP", "DPB"], ["VDD", "VDD", "DPB", "VDD", "DPB", "DPB"], "VDD"),
+        # XDPB1'S CASCODE, three fingers of 16 as in XSW, in a well of its own on DPB
+        Mos("p", 1.0, 16.0, ["VSWK"] * 3, ["DPB", "DPS", "DPB", "DPS"], "DPB", dummies=False),
     ]
     pins = ["DP", "GDP", "NTI", "VBN", "VBP", "VSW", "VDD", "VSS"]
     return draw(canvas, x, y, items, pins)

@@ -43,17 +43,18 @@ XSNB SN VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218
 * Two followers (up by a PMOS Vsg, down by an NMOS Vgs) hold DP 0.2 to 0.5 V above VSS, because a diode input would sit at an NMOS Vgs and starve XDPT at low common mode.
 XDPT1 DP VIP SP SP sky130_fd_pr__pfet_g5v0d10v5 w=2.2 l=1 ad=0.638 as=0.638 pd=4.98 ps=4.98  $ 0.19 % of the P pair, 0.13 mV LSB
 XDPT2 DP VIN SP SP sky130_fd_pr__pfet_g5v0d10v5 w=2.2 l=1 ad=0.638 as=0.638 pd=4.98 ps=4.98
-XDPF1 VSS DP DPS DPS sky130_fd_pr__pfet_g5v0d10v5 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ narrow for a large Vsg
-* XDPB1 and XDPK are a scaled copy of XPT and XSW. XDPK has its own well on DPB and its gate on a filtered copy of VSW, so DPB follows SP and XDPB1 sees the small Vsd of XPT in the handover. With the cascode gate on VCPL and its well at VDD, XDPB1 carried 0.171 to 0.187 of the current of XPT at the turn-off instead of 3/16, and the turn-off moved between 7.3 and 15 % of the tail over the corners.
-XDPB1 DPB VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=24.5 l=2 ad=7.105 as=7.105 pd=49.58 ps=49.58  $ 49/256 of XPT, 3.25 uA at tt
-XDPK DPS VSWK DPB DPB sky130_fd_pr__pfet_g5v0d10v5 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ 3/16 of XSW, so DPS drops to VSS on a few % of excess current
+XDPF1 VSS DP DPS DPS sky130_fd_pr__pfet_g5v0d10v5 w=6.5 l=2 ad=1.885 as=1.885 pd=13.58 ps=13.58  $ 1 um a uA of XDPB1, for a large Vsg
+* XDPB1 and XDPK are a scaled copy of XPT and XSW, drawn in fingers of the same width so that the kit's models put them in the same width bin. XDPK has its own well on DPB and its gate on a filtered copy of VSW, so DPB follows SP and XDPB1 sees the small Vsd of XPT in the handover. With the cascode gate on VCPL and its well at VDD, XDPB1 carried 0.171 to 0.187 of the current of XPT at the turn-off instead of 3/16, and the turn-off moved between 7.3 and 15 % of the tail over the corners. Drawn in fingers of 3.5 um against XPT's 16 um, a 49/256 copy never turned off on the extracted core at tt.
+XDPB1 DPB VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=48 l=2 ad=13.92 as=13.92 pd=96.58 ps=96.58  $ 3/8 of XPT, three of its fingers
+XDPK DPS VSWK DPB DPB sky130_fd_pr__pfet_g5v0d10v5 w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58  $ 3/8 of XSW, so DPS drops to VSS on a few % of excess current
 * XDPR and XCSW keep the swing of DPS out of VSW. With the gate of XDPK on VSW itself, each swing of DPS moved VSW by up to 30 mV through the gate, which moved the handover, and after a common-mode step at ss_cold the loop turned back on four times (the step testbench on the schematic with DPS saved).
 XDPR VSW VSWK VSS sky130_fd_pr__res_high_po w=0.69 l=100
 XCSW VSWK VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 XDPF2 VDD DPS GDP GDP sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XDPB2 GDP VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ 3 uA, keeps the pole of the 9 pF of GDP well above the loop crossover
-* XDPC pulls DPS to VSS once a fifth of the handover current beats XDPB1, which happens where the P pair carries 4 % of the tail (3.8 to 4.2 % at tt, ss_cold, ff_hot, ss -40 C 3.6 V and ff 125 C 2.7 V in a share sweep of this netlist on the schematic). GDP then falls to VSS and the P-DAC fades fully. Mismatch moves the turn-off by about 3 % of the tail (1 sigma over 20 mismatch draws of the same sweep at tt), and one draw in 20 did not turn off at all.
-XDPC DPS NTI VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=13 l=2 ad=3.77 as=3.77 pd=26.58 ps=26.58  $ one NTI unit
+* XDPC pulls DPS to VSS once two fifths of the handover current beat XDPB1, where the P pair carries about 6 % of the tail. GDP then falls to VSS and the P-DAC fades fully. The turn-off is a ratio of two mirrors, so mismatch moves it by a few % of the tail.
+XDPC1 DPS NTI VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=13 l=2 ad=3.77 as=3.77 pd=26.58 ps=26.58  $ two NTI units
+XDPC2 DPS NTI VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=13 l=2 ad=3.77 as=3.77 pd=26.58 ps=26.58
 * XDPG drags GDP down on the handover current, so that GDP reaches VSS within one to two microseconds of the P pair turning off. On XDPB2 alone GDP ramped for 3 us at ss_cold and coupled through the gates of the units into FBO and FBM.
 XDPG GDP NTI VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=13 l=2 ad=3.77 as=3.77 pd=26.58 ps=26.58  $ one NTI unit
 * Below the turn-off XDPT still feeds DP, which would charge towards SP with nothing to sink it. XDPD holds DP within a diode drop of GDP, so the loop restarts near its working level after an overload.
