@@ -10,7 +10,7 @@ COLSA loop gain of the DAC mirror input loops at shares of the tail, and their s
 * of the tail at the tail's own Vsd, 6.25 % of the tail by ratio. The N loop turns off once NQ
 * rises, where XDNQ's 16/65 of the handover current falls below XDNR's eighth of a VBP unit,
 * 3.2 % of the tail by ratio (3.5 to 5.8 % over the three corners on the schematic).
-.param p_off_share=0.06
+.param p_off_share=0.0625
 .param n_off_share=0.032
 .csparam p_off={p_off_share}
 .csparam n_off={n_off_share}
