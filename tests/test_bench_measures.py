@@ -242,22 +242,16 @@ def test_handover_meter_reads_the_current_of_the_five_units(replicas, current):
     assert replicas.value("i(v.xhandover.vsense)") == pytest.approx(current, rel=1e-3)
 
 
-@pytest.mark.parametrize("gate", [0.3, 0.8, 1.2])
-def test_punit_meter_reads_a_p_dac_unit(replicas, gate):
-    replicas.command(f"alter vgdp dc={gate}")
+@pytest.mark.parametrize("source, gate, probe, meter", [
+    ("vgdp", 0.3, "vprobe", "xpunit"), ("vgdp", 0.8, "vprobe", "xpunit"), ("vgdp", 1.2, "vprobe", "xpunit"),
+    ("vgdn", 3.2, "vnprobe", "xnunit"), ("vgdn", 2.5, "vnprobe", "xnunit"), ("vgdn", 2.0, "vnprobe", "xnunit"),
+])
+def test_unit_meter_reads_a_dac_unit(replicas, source, gate, probe, meter):
+    replicas.command(f"alter {source} dc={gate}")
     replicas.command("op")
-    unit = replicas.value("i(vprobe)")
+    unit = replicas.value(f"i({probe})")
     assert unit > 0
-    assert replicas.value("i(v.xpunit.vsense)") == pytest.approx(unit, rel=1e-6)
-
-
-@pytest.mark.parametrize("gate", [3.2, 2.5, 2.0])
-def test_nunit_meter_reads_an_n_dac_unit(replicas, gate):
-    replicas.command(f"alter vgdn dc={gate}")
-    replicas.command("op")
-    unit = replicas.value("i(vnprobe)")
-    assert unit > 0
-    assert replicas.value("i(v.xnunit.vsense)") == pytest.approx(unit, rel=1e-6)
+    assert replicas.value(f"i(v.{meter}.vsense)") == pytest.approx(unit, rel=1e-6)
 
 
 # SETTLING AFTER A COMMON-MODE STEP
