@@ -58,7 +58,7 @@ extraction. The other blocks stay schematics with estimated wire loads.
 
 ![Drawn core](doc/colsa_core_layout.png)
 
-The core is six blocks side by side under one routing channel. Each block is a stack of device rows
+The core is seven blocks side by side under one routing channel. Each block is a stack of device rows
 with a strap channel of met3 at its right, and brings every net that leaves it to its top edge. The
 channel above runs one met4 trunk for each net, with met3 risers onto the blocks' pins, and carries
 the port labels.
@@ -66,7 +66,8 @@ the port labels.
 | Block | File | Contents |
 |---|---|---|
 | Input pairs | `layout/pairs.py` | P pair and P-DAC tail device in an n-well on SP, N pair and N-DAC tail device in an isolated p-well on SN, each pair interleaved A B B A by finger pairs with dummies; handover switch, tail source, handover mirror, SN bleed |
-| DAC inputs | `layout/inputs.py` | Followers of both DAC mirror inputs, their sinks and gate lift, the two loop capacitors |
+| P-DAC input | `layout/inputs.py` | The P-DAC mirror input's followers, its turn-off (XDPB1 and XDPK drawn in the fingers of the tail source and the switch, XDPC and XDPG in those of the handover mirror), the VSW filter and the DP capacitor |
+| N-DAC input | `layout/inputs.py` | The N-DAC mirror input's class-AB follower and shifter, the GDN diode, the NQ turn-off with its lifts, and the DN capacitor |
 | DAC arrays | `layout/dac.py` | Both unit arrays in common centroid inside a ring of dummies, the steering switches and code inverters beside each |
 | Bottom cascode | `layout/cascode.py` | Bottom mirror and bottom cascodes in A B B A rows, their gate bias, the floating replica's lower half |
 | Top cascode | `layout/cascode.py` | Top sources, top cascodes and their replica in A B B A rows, the floating replica's upper half |
