@@ -4,7 +4,7 @@ from stack import Capacitors, Mos, Resistors, draw
 def draw_p_inputs(canvas, x, y):
     """Low-voltage input of the P-DAC mirror: followers, their bias, the turn-off and the loop capacitor."""
     items = [
-        Capacitors([("DP", "VSS", 28.0, 28.0), ("VSWK", "VSS", 20.0, 20.0)]),
+        Capacitors([("DP", "VSS", 28.0, 28.0), ("VSWK", "VSS", 40.0, 40.0)]),
         # VSW FILTER FOR XDPK, four bars in series
         Resistors(0.69, [("VSW", "VSWK", [25.0] * 4)]),
         # GDP SINK ON VBN: XDPB2, three fingers of 4

@@ -47,9 +47,9 @@ XDPF1 VSS DP DPS DPS sky130_fd_pr__pfet_g5v0d10v5 w=6.5 l=2 ad=1.885 as=1.885 pd
 * XDPB1 and XDPK are a scaled copy of XPT and XSW, drawn in fingers of the same width so that the kit's models put them in the same width bin. XDPK has its own well on DPB and its gate on a filtered copy of VSW, so DPB follows SP and XDPB1 sees the small Vsd of XPT in the handover. With the cascode gate on VCPL and its well at VDD, XDPB1 carried 0.171 to 0.187 of the current of XPT at the turn-off instead of 3/16, and the turn-off moved between 7.3 and 15 % of the tail over the corners. Drawn in fingers of 3.5 um against XPT's 16 um, a 49/256 copy never turned off on the extracted core at tt.
 XDPB1 DPB VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=48 l=2 ad=13.92 as=13.92 pd=96.58 ps=96.58  $ 3/8 of XPT, three of its fingers
 XDPK DPS VSWK DPB DPB sky130_fd_pr__pfet_g5v0d10v5 w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58  $ 3/8 of XSW, so DPS drops to VSS on a few % of excess current
-* XDPR and XCSW keep the swing of DPS out of VSW. With the gate of XDPK on VSW itself, each swing of DPS moved VSW by up to 30 mV through the gate, which moved the handover, and after a common-mode step at ss_cold the loop turned back on four times (the step testbench on the schematic with DPS saved).
+* XDPR and XCSW keep the swing of DPS out of VSW. With the gate of XDPK on VSW itself, each swing of DPS moved VSW by up to 30 mV through the gate, which moved the handover, and after a common-mode step at ss_cold the loop turned back on four times (the step testbench on the schematic with DPS saved). With XCSW 20 um square the P-DAC loop still cycled in overload at ss, -40 C and 2.7 V with low passives, with a period of 35 us (the swing testbench on the extracted core).
 XDPR VSW VSWK VSS sky130_fd_pr__res_high_po w=0.69 l=100
-XCSW VSWK VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCSW VSWK VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40  $ 3.2 pF, a time constant of about 1 us with XDPR
 XDPF2 VDD DPS GDP GDP sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XDPB2 GDP VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ 3 uA, keeps the pole of the 9 pF of GDP well above the loop crossover
 * XDPC pulls DPS to VSS once two fifths of the handover current beat XDPB1, where the P pair carries about 6 % of the tail. GDP then falls to VSS and the P-DAC fades fully. The turn-off is a ratio of two mirrors, so mismatch moves it by a few % of the tail.
