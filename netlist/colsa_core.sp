@@ -173,7 +173,7 @@ XDNV VDD NQ GDN GDN sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1 ad=4.64 as=4.64 pd=32.
 * rising edge of the common mode the follower drove GDN far down, DN overshot and came back only on XDNT's 0.1 uA.
 XDNW VDD NQ DN DN sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ lifts DN to NQ less a leakage Vgs, off once the N pair carries a few % of the tail
 * At a rising common-mode edge GDN and DNS restart from near VDD, and their fall couples through the gates of XDNF and XDNS into DN, which dips 0.3 V below its working level. XCDN sets how fast the loop takes that back. At 24 um GDN was still 8 mV low 3 us after the edge, 1.1 mV input-referred at OUT (one-macro copy of the step deck at ss_cold, extracted core).
-XCDN DN VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16  $ dominant pole, low enough for the long mirror units at ff_hot and fast enough at ss_cold
+XCDN DN VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16  $ dominant pole with the 0.5 pF of DN's drawn wiring, which the margin at ff_hot needs (42 deg on the schematic, 59 deg extracted)
 XDNI1 DN GDN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 8 input units, mirror gain 8
 XDNI2 DN GDN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XDNI3 DN GDN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58
