@@ -86,8 +86,8 @@ script, and LVS must catch it.
 
 ## Results
 
-The figures below come from the CI run of 2026-12-26 at commit b3da5c3 (a clean clone with an empty
-HOME, `.ci/run` under `taskset -c 0,1`, 60 min 10 s on two cores), at the three corners of the
+The figures below come from the CI run of 2026-12-26 at commit 51265ce (a clean clone with an empty
+HOME, `.ci/run` under `taskset -c 0,1`, CIWALL on two cores), at the three corners of the
 specification's limits (tt 3.3 V 25 C; ss_cold ss 2.7 V -40 C with high passives; ff_hot ff 3.6 V
 125 C with low passives), with 12 mismatch samples a corner for the trim rows and 3 for the model's
 rows. Every bench simulates the extracted core (Magic, capacitance only) with the schematics of
@@ -95,12 +95,7 @@ the bias block, the output stage and the network, which keep their estimated wir
 sign-off tool's status column reads "met on the schematic" because those three blocks are
 schematics. Worst values over corners, common modes and samples are given. Rows at a gain of 50
 are the project's own and run the same benches with G50 high, except gain_change, which toggles
-G50 itself. Every figure is the one of the CI run at commit 7262450 before it, to the digits
-given, because the changes since then cut simulation time and were shown to keep the figures
-(design notes, section Measurement, Sign-off on two cores). The one exception is
-p_dac_loop_margin, which read 68.2458 deg in both runs and was given as 68.3 deg before. An
-earlier two-core run at commit 355717c gave the same figures, and the commits after b3da5c3
-change only documents.
+G50 itself. The commits after 51265ce change only comments and documents.
 
 | Row | Gain | Limit | Worst | Where | From | Run |
 |---|---|---|---|---|---|---|
@@ -135,6 +130,13 @@ change only documents.
 | cm_step_recovery (project row) | 20 | 0.5 mV | 0.522 mV, open | ss_cold | extracted core | CI at b3da5c3 |
 | p_dac_loop_margin (project row) | 20 | 55 deg | 68.2 deg | ss_cold | extracted core | CI at b3da5c3 |
 | n_dac_loop_margin (project row) | 20 | 55 deg | 67.7 deg | ff_hot | extracted core | CI at b3da5c3 |
+| p_dac_shutoff (project row) | 20 | 1 % | 0.116 % | ff_hot | extracted core | CI at b3da5c3 |
+| n_dac_shutoff (project row) | 20 | 1 % | 0.013 % | ff_hot | extracted core | CI at b3da5c3 |
+| dac_leak (project row) | 20 | 1 % | 0.071 % | ff_hot | extracted core | CI at b3da5c3 |
+| dac_loop_overload (project row) | 20 | 1 mV | 0.008 mV | tt | extracted core | CI at b3da5c3 |
+| dac_loop_overload_g50 (project row) | 50 | 1 mV | 0.040 mV | ff_hot | extracted core | CI at b3da5c3 |
+| dac_loop_overload_high_supply (project row, ss_cold at 3.6 V) | both | 1 mV | 0.008 mV | ss_cold | extracted core | CI at b3da5c3 |
+| cm_step_recovery_g50 (project row) | 50 | 0.5 mV | 3.205 mV, open | ss_cold | extracted core | CI at b3da5c3 |
 | model_agreement | 20 | 0.2 mV | 0.037 mV | ss_cold sample 1 | model against the extracted core | CI at b3da5c3 |
 | p_dac_dnl (project row) | 20 | 1 LSB | 0.267 LSB | ss_cold sample 3 | model, weights from the extracted core | CI at b3da5c3 |
 | n_dac_dnl (project row) | 20 | 1 LSB | 0.414 LSB | ss_cold sample 1 | model, weights from the extracted core | CI at b3da5c3 |
@@ -152,9 +154,10 @@ planted layout fault caught, and phase_margin_extracted met at every corner. The
 come from a transient shown settled, because at ss_cold its operating point had come from
 ngspice's transient fallback with the code pins at 0 (design notes, section Measurement).
 
-Open in `signoff/pending`: cm_step_recovery at ss_cold; the same row at the crossing of ff,
-125 C and 3.6 V with high passives (1.112 mV, set by the high resistors); and the `swing` bench's
-settling check at ss_cold with 3.6 V at a gain of 50.
+Open in `signoff/pending`: cm_step_recovery_g50 at ss_cold, where the common-mode step drives OUT
+into the top rail at a gain of 50 (design notes, section Output stage); cm_step_recovery at the
+crossings of ss, -40 C and 3.6 V and of ff, 125 C and 3.6 V with high passives (design notes,
+section Layout, Crossings with the mended DAC loops).
 
 The COLSA datasheet gives these rows with least and typical values, the trim procedure and plots.
 
