@@ -288,8 +288,9 @@ def plot_loop(folders, rows):
 
 # COMMON-MODE STEP
 def plot_step(folders, rows):
+    # The plot is of cm_step_recovery at a gain of 20, so the runs with G50 high are left out
     settle = {}
-    for run in runs(folders, "step"):
+    for run in (run for run in runs(folders, "step") if "g50_1" not in run.name):
         settle[run] = figure(printed(run / "run.log"), "settle_mv", run / "run.log")
     run = max(settle, key=lambda candidate: settle[candidate])
     log = run / "run.log"
