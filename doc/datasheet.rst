@@ -324,8 +324,8 @@ temperature or gain.
 Area
 ----
 
-The drawn core measures 929.8 um by 342.6 um, a bounding box of 318,514 um2 (core_area in the
-CI run at commit 7262450). The bias block, the output stage and the network are still
+The drawn core measures 983.3 um by 342.6 um, a bounding box of 336,865 um2 (core_area in the
+CI run at commit 51265ce). The bias block, the output stage and the network are still
 schematics, so the macro's own area is not known yet.
 
 .. figure:: colsa_core_layout.png
@@ -337,16 +337,16 @@ Plots
 -----
 
 The plots were drawn by ``doc/plots.py`` from the run folders of the CI run of 2026-12-26 at
-commit 7262450, and ``make plots`` draws them again from any whole sign-off run. Each plot finds
+commit 51265ce, and ``make plots`` draws them again from any whole sign-off run. Each plot finds
 its own run: the trim sample at tt with the largest held offset, the loop run with the lowest
-phase margin and the step run with the largest deviation.
+phase margin and the step run at a gain of 20 with the largest deviation.
 
 .. figure:: offset_common_mode.png
    :width: 100%
 
    Offset against common mode, before and after trim at 25 C and 3.3 V, and after trim with the
-   codes held over supply and temperature. Sample 8 at tt (codes 32 and 29, 0.046 mV after trim,
-   0.301 mV held, 0.285 mV before trim).
+   codes held over supply and temperature. Sample 6 at tt (codes 27 and 24, 0.086 mV after trim,
+   0.582 mV held, 0.833 mV before trim).
 
 .. figure:: loop_gain.png
    :width: 100%
@@ -357,7 +357,6 @@ phase margin and the step run with the largest deviation.
 .. figure:: cm_step.png
    :width: 100%
 
-   OUT after each edge of a common-mode step, input-referred against its settled value, at
-   ss_cold, the corner with the largest deviation from 3 us after an edge (0.522 mV on the falling
-   edge with TP at 63 and TN at 0, over the 0.5 mV of cm_step_recovery, against 0.423 mV at tt
-   and 0.431 mV at ff_hot).
+   OUT after each edge of a common-mode step, input-referred against its settled value, at a gain
+   of 20 at tt, the corner with the largest deviation from 3 us after an edge (0.182 mV on the
+   rising edge with TP at 63 and TN at 0, against 0.093 mV at ss_cold and 0.091 mV at ff_hot).

@@ -114,7 +114,14 @@ def case_names(run):
     text = deck.read_text()
     cases = re.search(r"(?m)^\s*foreach\s+case\s+(.+)$", text)
     if cases:
-        return cases[1].split()
+        names = cases[1].split()
+        # A shared measure loops over a list that the deck sets
+        if len(names) == 1 and names[0].startswith("$"):
+            listed = re.search(r"(?m)^\s*set\s+" + re.escape(names[0][1:]) + r"\s*=\s*\((.*)\)", text)
+            if not listed:
+                raise MissingData(f"{deck} loops over {names[0]} but never sets it")
+            names = listed[1].split()
+        return names
 
     # The loop deck names each case by its load and then its common mode.
     loads = re.search(r"(?m)^\s*foreach\s+load\s+(.+)$", text)
@@ -155,9 +162,12 @@ def read_curves(run):
             raise MissingData(f"{path} has no {key[0]} curve at {key[1]:g} C and {key[2]:g} V")
         curve = curves[key]
         curve["vcm"], curve["offset"] = numpy.array(curve["vcm"]), numpy.array(curve["offset"])
-        if len(curve["vcm"]) != round(key[2] / 0.05) + 1:
-            raise MissingData(f"the {key[0]} curve at {key[1]:g} C and {key[2]:g} V in {path} has "
-                              f"{len(curve['vcm'])} levels")
+        # The staircase keeps 50 mV levels only near the rails and through the handover
+        levels = curve["vcm"]
+        if (len(levels) < 2 or abs(levels[0]) > 1e-9 or abs(levels[-1] - key[2]) > 1e-9
+                or numpy.any(numpy.diff(levels) <= 0)):
+            raise MissingData(f"the {key[0]} curve at {key[1]:g} C and {key[2]:g} V in {path} does not "
+                              f"rise from 0 V to VDD")
     return curves
 
 
