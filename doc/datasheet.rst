@@ -88,36 +88,36 @@ high and the codes trimmed at 20.
      - Worst at
      - From
    * - Offset after trim, 25 C and 3.3 V, common mode 0 to VDD (offset_trimmed)
-     - 0.019
-     - 0.059
-     - 0.144
+     - 0.039
+     - 0.071
+     - 0.145
      - at most 0.5
      - mV
-     - tt sample 9
+     - ss_cold sample 5
      - extracted core
    * - Offset at a gain of 50 with the codes trimmed at 20, 25 C and 3.3 V (offset_trimmed_g50)
-     - 0.021
-     - 0.054
-     - 0.139
+     - 0.036
+     - 0.070
+     - 0.148
      - at most 0.5
      - mV
-     - tt sample 9
+     - ss_cold sample 5
      - extracted core
    * - Offset with the codes held, every supply and temperature (offset_held, offset_held_stretch)
-     - 0.108
-     - 0.175
-     - 0.301
+     - 0.097
+     - 0.244
+     - 0.607
      - at most 2.0 (stretch 1.0)
      - mV
-     - tt sample 8
+     - ff_hot sample 6
      - extracted core
    * - Offset step across the handover after trim, 25 C (handover_step)
-     - 0.029
-     - 0.083
-     - 0.237
+     - 0.051
+     - 0.092
+     - 0.188
      - at most 0.3
      - mV
-     - tt sample 12
+     - ff_hot sample 12
      - extracted core
    * - Trim converged, 1 = yes (trim_converged)
      - 1
@@ -128,12 +128,12 @@ high and the codes trimmed at 20.
      - 1 in all 36 samples
      - extracted core
    * - Offset before trim, codes 32 (offset_untrimmed, printed)
-     - 0.133
-     - 0.323
-     - 1.009
+     - 0.124
+     - 0.615
+     - 1.382
      - none
      - mV
-     - ff_hot sample 12
+     - ss_cold sample 10
      - extracted core
    * - Gain error, OUT from 0.25 V to VDD - 0.25 V (gain_error)
      - 0.0003
@@ -146,7 +146,7 @@ high and the codes trimmed at 20.
    * - Gain error at 50 (gain_error_g50)
      - 0.0016
      - 0.098
-     - 0.326
+     - 0.325
      - at most 1
      - %
      - ff_hot
@@ -154,15 +154,15 @@ high and the codes trimmed at 20.
    * - Closed-loop -3 dB bandwidth into 20 pF (bandwidth)
      - 356
      - 498
-     - 968
+     - 965
      - at least 250
      - kHz
      - ss_cold
      - extracted core
    * - Closed-loop -3 dB bandwidth at 50 (bandwidth_g50)
-     - 334
-     - 463
-     - 892
+     - 337
+     - 466
+     - 888
      - at least 250
      - kHz
      - ss_cold
@@ -176,9 +176,9 @@ high and the codes trimmed at 20.
      - ff_hot
      - extracted core
    * - Loop phase margin at 50 (phase_margin_g50)
-     - 67.1
-     - 70.1
-     - 77.5
+     - 67.3
+     - 70.2
+     - 77.6
      - at least 60
      - deg
      - ff_hot
@@ -201,7 +201,7 @@ high and the codes trimmed at 20.
      - extracted core
    * - Quiescent supply current, tt only (supply_current)
      -
-     - 181
+     - 184
      -
      - at most 400
      - uA
@@ -224,36 +224,36 @@ high and the codes trimmed at 20.
      - ff_hot
      - extracted core
    * - Gain error of the whole macro in transient through the handover (function_typical, function_corners)
-     - 0.0024
+     - 0.0004
      - 0.040
-     - 0.137
+     - 0.133
      - at most 1
      - %
      - ff_hot
      - extracted core
    * - Start-up after a supply ramp of 1 us or 1 ms (startup)
      - 0
-     - 3.4
-     - 4.7
+     - 3.2
+     - 5.1
      - at most 50
      - us
      - ss_cold
      - extracted core
    * - Settling within 0.5 % after G50 changes, either way (gain_change)
-     - 0.65
-     - 1.68
-     - 2.30
+     - 0.61
+     - 1.66
+     - 2.28
      - at most 20
      - us
      - ss_cold
      - extracted core
    * - Common-mode step of 0 V to VDD and back in 100 ns, OUT from 3 us after each edge (cm_step_recovery)
-     - 0.423
-     - 0.423
-     - 0.522
+     - 0.091
+     - 0.182
+     - 0.182
      - at most 0.5
      - mV
-     - ss_cold
+     - tt
      - extracted core
    * - The same at 50 (cm_step_recovery_g50)
      - 0.084
@@ -264,20 +264,20 @@ high and the codes trimmed at 20.
      - ss_cold
      - extracted core
    * - Model against the transistors, offset over common mode at 21 points (model_agreement)
-     - 0.008
-     - 0.023
-     - 0.037
+     - 0.004
+     - 0.011
+     - 0.040
      - at most 0.2
      - mV
-     - ss_cold sample 1
+     - tt sample 2
      - model against the extracted core
    * - DAC differential non-linearity at its trim point (p_dac_dnl, n_dac_dnl)
-     - 0.041
-     - 0.235
-     - 0.414
+     - 0.083
+     - 0.189
+     - 0.421
      - at most 1
      - LSB
-     - N-DAC, ss_cold sample 1
+     - N-DAC, ss_cold sample 2
      - model, weights from the extracted core
    * - Trim yield over 500 drawn samples (trim_yield, stretch)
      - 100

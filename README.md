@@ -99,50 +99,50 @@ G50 itself. The commits after 51265ce change only comments and documents.
 
 | Row | Gain | Limit | Worst | Where | From | Run |
 |---|---|---|---|---|---|---|
-| offset_trimmed | 20 | 0.5 mV | 0.144 mV | tt sample 9 | extracted core | CI at b3da5c3 |
-| offset_trimmed_g50 (project row) | 50, codes from 20 | 0.5 mV | 0.139 mV | tt sample 9 | extracted core | CI at b3da5c3 |
-| offset_held | 20 | 2.0 mV | 0.301 mV | tt sample 8 | extracted core | CI at b3da5c3 |
-| offset_held_stretch (stretch) | 20 | 1.0 mV | 0.301 mV | tt sample 8 | extracted core | CI at b3da5c3 |
-| handover_step | 20 | 0.3 mV | 0.237 mV | tt sample 12 | extracted core | CI at b3da5c3 |
-| trim_converged | 20 | 1 | 1 in all 36 samples | | extracted core | CI at b3da5c3 |
-| offset_untrimmed (printed) | 20 | | 1.009 mV | ff_hot sample 12 | extracted core | CI at b3da5c3 |
-| gain_error | 20 | 1 % | 0.119 % | ff_hot | extracted core | CI at b3da5c3 |
-| gain_error_g50 (project row) | 50 | 1 % | 0.326 % | ff_hot | extracted core | CI at b3da5c3 |
-| bandwidth | 20 | 250 kHz | 356 kHz | ss_cold | extracted core | CI at b3da5c3 |
-| bandwidth_g50 (project row) | 50 | 250 kHz | 334 kHz | ss_cold | extracted core | CI at b3da5c3 |
-| phase_margin | 20 | 60 deg | 63.8 deg | ff_hot | extracted core | CI at b3da5c3 |
-| phase_margin_g50 (project row) | 50 | 60 deg | 67.1 deg | ff_hot | extracted core | CI at b3da5c3 |
-| swing_low | 20 | 0.1 V | 0.036 V | ff_hot | extracted core | CI at b3da5c3 |
-| swing_low_g50 (project row) | 50 | 0.1 V | 0.036 V | ff_hot | extracted core | CI at b3da5c3 |
-| swing_high | 20 | 0.1 V | 0.045 V | ff_hot | extracted core | CI at b3da5c3 |
-| swing_high_g50 (project row) | 50 | 0.1 V | 0.045 V | ff_hot | extracted core | CI at b3da5c3 |
-| supply_current (tt only) | 20 | 400 uA | 181 uA | tt | extracted core | CI at b3da5c3 |
-| noise (stretch) | 20 | 35 nV/rtHz | 30.0 nV/rtHz | ff_hot | extracted core | CI at b3da5c3 |
-| noise_g50 (stretch, project row) | 50 | 35 nV/rtHz | 26.6 nV/rtHz | ff_hot | extracted core | CI at b3da5c3 |
-| function_typical | 20 | 1 % | 0.040 % | tt | extracted core | CI at b3da5c3 |
-| function_corners | 20 | 1 % | 0.137 % | ff_hot | extracted core | CI at b3da5c3 |
-| startup | 20 | 50 us | 4.7 us | ss_cold | extracted core | CI at b3da5c3 |
-| gain_change (project row) | 20 to 50 and back | 20 us | 2.3 us | ss_cold | extracted core | CI at b3da5c3 |
-| tap_gate_resistance (project row) | both | 1 kOhm | 693 Ohm | ss_cold | network schematic alone | CI at b3da5c3 |
-| tap_gate_leakage (project row) | both | 1 nA | 0.86 nA | ff_hot | network schematic alone | CI at b3da5c3 |
-| n_dac_headroom (project row) | 20 | 5 % | 1.74 % | ss_cold | extracted core | CI at b3da5c3 |
-| p_dac_headroom (project row) | 20 | 5 % | 1.58 % | ff_hot | extracted core | CI at b3da5c3 |
-| cm_step_recovery (project row) | 20 | 0.5 mV | 0.522 mV, open | ss_cold | extracted core | CI at b3da5c3 |
-| p_dac_loop_margin (project row) | 20 | 55 deg | 68.2 deg | ss_cold | extracted core | CI at b3da5c3 |
-| n_dac_loop_margin (project row) | 20 | 55 deg | 67.7 deg | ff_hot | extracted core | CI at b3da5c3 |
-| p_dac_shutoff (project row) | 20 | 1 % | 0.116 % | ff_hot | extracted core | CI at b3da5c3 |
-| n_dac_shutoff (project row) | 20 | 1 % | 0.013 % | ff_hot | extracted core | CI at b3da5c3 |
-| dac_leak (project row) | 20 | 1 % | 0.071 % | ff_hot | extracted core | CI at b3da5c3 |
-| dac_loop_overload (project row) | 20 | 1 mV | 0.008 mV | tt | extracted core | CI at b3da5c3 |
-| dac_loop_overload_g50 (project row) | 50 | 1 mV | 0.040 mV | ff_hot | extracted core | CI at b3da5c3 |
-| dac_loop_overload_high_supply (project row, ss_cold at 3.6 V) | both | 1 mV | 0.008 mV | ss_cold | extracted core | CI at b3da5c3 |
-| cm_step_recovery_g50 (project row) | 50 | 0.5 mV | 3.205 mV, open | ss_cold | extracted core | CI at b3da5c3 |
-| model_agreement | 20 | 0.2 mV | 0.037 mV | ss_cold sample 1 | model against the extracted core | CI at b3da5c3 |
-| p_dac_dnl (project row) | 20 | 1 LSB | 0.267 LSB | ss_cold sample 3 | model, weights from the extracted core | CI at b3da5c3 |
-| n_dac_dnl (project row) | 20 | 1 LSB | 0.414 LSB | ss_cold sample 1 | model, weights from the extracted core | CI at b3da5c3 |
-| n_dac_dnl_typical (project row) | 20 | 1 LSB | 0.020 LSB | tt, no mismatch | model, weights from the extracted core | CI at b3da5c3 |
-| trim_yield (stretch) | 20 | 99 % | 100 % of 500 (95 % interval 99.26 to 100 %) | every corner | model, spreads from the schematic core | CI at b3da5c3 |
-| core_area (printed) | | | 318,514 um2 | bounding box of the drawn core | drawn core | CI at b3da5c3 |
+| offset_trimmed | 20 | 0.5 mV | 0.145 mV | ss_cold sample 5 | extracted core | CI at 51265ce |
+| offset_trimmed_g50 (project row) | 50, codes from 20 | 0.5 mV | 0.148 mV | ss_cold sample 5 | extracted core | CI at 51265ce |
+| offset_held | 20 | 2.0 mV | 0.607 mV | ff_hot sample 6 | extracted core | CI at 51265ce |
+| offset_held_stretch (stretch) | 20 | 1.0 mV | 0.607 mV | ff_hot sample 6 | extracted core | CI at 51265ce |
+| handover_step | 20 | 0.3 mV | 0.188 mV | ff_hot sample 12 | extracted core | CI at 51265ce |
+| trim_converged | 20 | 1 | 1 in all 36 samples | | extracted core | CI at 51265ce |
+| offset_untrimmed (printed) | 20 |  | 1.382 mV | ss_cold sample 10 | extracted core | CI at 51265ce |
+| gain_error | 20 | 1 % | 0.119 % | ff_hot | extracted core | CI at 51265ce |
+| gain_error_g50 (project row) | 50 | 1 % | 0.325 % | ff_hot | extracted core | CI at 51265ce |
+| bandwidth | 20 | 250 kHz | 356 kHz | ss_cold | extracted core | CI at 51265ce |
+| bandwidth_g50 (project row) | 50 | 250 kHz | 337 kHz | ss_cold | extracted core | CI at 51265ce |
+| phase_margin | 20 | 60 deg | 63.8 deg | ff_hot | extracted core | CI at 51265ce |
+| phase_margin_g50 (project row) | 50 | 60 deg | 67.3 deg | ff_hot | extracted core | CI at 51265ce |
+| swing_low | 20 | 0.1 V | 0.036 V | ff_hot | extracted core | CI at 51265ce |
+| swing_low_g50 (project row) | 50 | 0.1 V | 0.036 V | ff_hot | extracted core | CI at 51265ce |
+| swing_high | 20 | 0.1 V | 0.045 V | ff_hot | extracted core | CI at 51265ce |
+| swing_high_g50 (project row) | 50 | 0.1 V | 0.045 V | ff_hot | extracted core | CI at 51265ce |
+| supply_current (tt only) | 20 | 400 uA | 184 uA | tt | extracted core | CI at 51265ce |
+| noise (stretch) | 20 | 35 nV/rtHz | 30.0 nV/rtHz | ff_hot | extracted core | CI at 51265ce |
+| noise_g50 (stretch, project row) | 50 | 35 nV/rtHz | 26.6 nV/rtHz | ff_hot | extracted core | CI at 51265ce |
+| function_typical | 20 | 1 % | 0.040 % | tt | extracted core | CI at 51265ce |
+| function_corners | 20 | 1 % | 0.133 % | ff_hot | extracted core | CI at 51265ce |
+| startup | 20 | 50 us | 5.1 us | ss_cold | extracted core | CI at 51265ce |
+| gain_change (project row) | 20 to 50 and back | 20 us | 2.3 us | ss_cold | extracted core | CI at 51265ce |
+| tap_gate_resistance (project row) | both | 1 kOhm | 693 Ohm | ss_cold | network schematic alone | CI at 51265ce |
+| tap_gate_leakage (project row) | both | 1 nA | 0.86 nA | ff_hot | network schematic alone | CI at 51265ce |
+| n_dac_headroom (project row) | 20 | 5 % | 1.75 % | ss_cold | extracted core | CI at 51265ce |
+| p_dac_headroom (project row) | 20 | 5 % | 1.63 % | ff_hot | extracted core | CI at 51265ce |
+| cm_step_recovery (project row) | 20 | 0.5 mV | 0.182 mV | tt | extracted core | CI at 51265ce |
+| p_dac_loop_margin (project row) | 20 | 55 deg | 69.0 deg | ss_cold | extracted core | CI at 51265ce |
+| n_dac_loop_margin (project row) | 20 | 55 deg | 59.4 deg | ff_hot | extracted core | CI at 51265ce |
+| p_dac_shutoff (project row) | 20 | 1 % | 0.116 % | ff_hot | extracted core | CI at 51265ce |
+| n_dac_shutoff (project row) | 20 | 1 % | 0.013 % | ff_hot | extracted core | CI at 51265ce |
+| dac_leak (project row) | 20 | 1 % | 0.071 % | ff_hot | extracted core | CI at 51265ce |
+| dac_loop_overload (project row) | 20 | 1 mV | 0.008 mV | tt | extracted core | CI at 51265ce |
+| dac_loop_overload_g50 (project row) | 50 | 1 mV | 0.029 mV | tt | extracted core | CI at 51265ce |
+| dac_loop_overload_high_supply (project row, ss_cold at 3.6 V) | both | 1 mV | 0.007 mV | ss_cold vdd=3.6 | extracted core | CI at 51265ce |
+| cm_step_recovery_g50 (project row) | 50 | 0.5 mV | 3.205 mV, open | ss_cold | extracted core | CI at 51265ce |
+| model_agreement | 20 | 0.2 mV | 0.040 mV | tt sample 2 | model against the extracted core | CI at 51265ce |
+| p_dac_dnl (project row) | 20 | 1 LSB | 0.266 LSB | ss_cold sample 1 | model, weights from the extracted core | CI at 51265ce |
+| n_dac_dnl (project row) | 20 | 1 LSB | 0.421 LSB | ss_cold sample 2 | model, weights from the extracted core | CI at 51265ce |
+| n_dac_dnl_typical (project row) | 20 | 1 LSB | 0.020 LSB | tt, no mismatch | model, weights from the extracted core | CI at 51265ce |
+| trim_yield (stretch) | 20 | 99 % | 100 % of 500 (95 % interval 99.26 to 100 %) | every corner | model, spreads from the schematic core | CI at 51265ce |
+| core_area (printed) |  |  | 336,858 um2 | bounding box of the drawn core | drawn core | CI at 51265ce |
 
 The models configuration, `signoff/colsa.toml`, ended SIGNOFF OPEN, with both planted circuit
 faults caught (phase margin 55.8 deg at ff_hot with half the N-side Miller capacitor, N-DAC DNL
