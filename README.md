@@ -87,7 +87,7 @@ script, and LVS must catch it.
 ## Results
 
 The figures below come from the CI run of 2026-12-26 at commit 51265ce (a clean clone with an empty
-HOME, `.ci/run` under `taskset -c 0,1`, CIWALL on two cores), at the three corners of the
+HOME, `.ci/run` under `taskset -c 0,1`, 78 min 38 s on two cores), at the three corners of the
 specification's limits (tt 3.3 V 25 C; ss_cold ss 2.7 V -40 C with high passives; ff_hot ff 3.6 V
 125 C with low passives), with 12 mismatch samples a corner for the trim rows and 3 for the model's
 rows. Every bench simulates the extracted core (Magic, capacitance only) with the schematics of
@@ -145,10 +145,11 @@ G50 itself. The commits after 51265ce change only comments and documents.
 | core_area (printed) |  |  | 336,858 um2 | bounding box of the drawn core | drawn core | CI at 51265ce |
 
 The models configuration, `signoff/colsa.toml`, ended SIGNOFF OPEN, with both planted circuit
-faults caught (phase margin 55.8 deg at ff_hot with half the N-side Miller capacitor, N-DAC DNL
-2.05 LSB at tt with two MSB units missing): its only failing item is cm_step_recovery at ss_cold,
-0.522 mV against 0.5 mV, which the switched Miller compensation costs (0.477 mV before it) and
-which stands in `signoff/pending` with three recorded attempts. The core's own configuration,
+faults caught (phase margin 55.9 deg at ff_hot with half the N-side Miller capacitor, N-DAC DNL
+2.05 LSB at tt with two MSB units missing): its only failing item is cm_step_recovery_g50 at
+ss_cold, 3.205 mV against 0.5 mV, which stands in `signoff/pending` with five recorded attempts.
+cm_step_recovery, which read 0.522 mV at ss_cold before, meets its row at every corner since the
+DAC input loops were mended (design notes, section Input stage). The core's own configuration,
 `signoff/colsa_core.toml`, ended SIGNOFF PASS: DRC clean in KLayout and Magic, LVS matched, its
 planted layout fault caught, and phase_margin_extracted met at every corner. The `swing` figures
 come from a transient shown settled, because at ss_cold its operating point had come from
@@ -177,6 +178,7 @@ two-core run.
 | cad3639, the same under `taskset -c 0,1` (same source) | 2 | 75 min 52 s | 139 | 116.5 s | 139 |
 | 355717c, clean clone under `taskset -c 0,1`, a slower machine, four more simulations beside it | 2 | 71 min 41 s | 139.0 | 226.2 to 305.5 s | 53.0 to 71.6 |
 | b3da5c3, the same, alone on the machine | 2 | 60 min 10 s | 116.1 | 226.2 to 305.5 s | 44.3 to 59.8 |
+| 51265ce, the same, beside simulations pinned to the other six cores | 2 | 78 min 38 s | 154.0 | 183.0 s | 98.0 |
 
 The reference sample was run at cad3639 on a core of its own beside the CI run at 355717c, twice
 (305.5 s and 259.7 s), and took 226 to 281 s in eight side-by-side pairings on the same machine
@@ -185,37 +187,43 @@ these (226.2 s), the run at b3da5c3 took 59.8 CPU-minutes and 31.0 minutes, with
 A trim sample took 81.5 to 109.8 s of one core in that run (sample_cpu_s), and 105.7 to 150.9 s
 in the run at 355717c, beside which the reference samples and two other benches ran.
 
+The run at 51265ce, with the mended DAC input loops, took 78 min 38 s and 154.0 CPU-minutes. The
+reference sample, run once at cad3639 on a core of its own beside it, took 183.0 s, so scaled it
+took 98.0 CPU-minutes and 50.0 minutes: the CPU budget of 90 is missed and stands in
+`signoff/pending`. A trim sample took 97 to 178 s of one core (76.9 minutes for the bench against
+58.3), although its holds are a tenth as long, and the step at a gain of 50 and the overload
+bench added 12 and 3.6 minutes.
+
 The table below gives each bench's share, read from the file times of each run's folder, so it is
-approximate (the folders' sum, 116.0 minutes in the run at b3da5c3, happens to match GNU time's
-total, which also holds the build, the tests, DRC, LVS and the extraction). Before is the CPU
-time of the same runs at commit cad3639 on the same machine, single `signoff sim` runs of each
-bench and corner under other load (design notes, section Measurement, Sign-off on two cores),
-times the runs that the sign-off makes.
+approximate (the folders' sums, 116.0 and 153.8 minutes in the runs at b3da5c3 and 51265ce, come
+close to GNU time's totals, which also hold the build, the tests, DRC, LVS and the extraction).
+Runs are those of the run at 51265ce.
 
-| Bench | Runs | CPU-minutes before (cad3639) | CPU-minutes in the CI run at b3da5c3 | Longest run (min) |
+| Bench | Runs | CPU-minutes in the CI run at b3da5c3 | CPU-minutes in the CI run at 51265ce | Longest run (min) |
 |---|---|---|---|---|
-| trim | 36 | 135.8 | 58.3 | 1.8 |
-| model | 9 before, 10 now | 19.5 | 13.6 | 1.6 |
-| step | 3 | 12.4 | 9.2 | 3.3 |
-| loop | 6 | 7.6 | 5.6 | 1.2 |
-| gain | 6 | 16.1 | 5.3 | 1.3 |
-| gainchange | 3 | 13.5 | 3.7 | 1.3 |
-| dacloop | 3 | 5.9 | 2.2 | 0.8 |
-| startup | 3 | 4.3 | 1.9 | 0.7 |
-| noise | 6 | 3.6 | 1.9 | 0.4 |
-| swing | 6 | 3.9 | 1.4 | 0.3 |
-| dac | 3 | 2.5 | 1.0 | 0.4 |
-| function | 3 | 2.2 | 1.2 | 0.4 |
-| yield | 3 | 1.6 | 1.2 | 0.4 |
-| iq | 1 | 0.5 | 0.2 | 0.2 |
+| trim | 36 | 58.3 | 76.9 | 3.0 |
+| model | 10 | 13.6 | 13.1 | 1.7 |
+| step | 6 | 9.2 | 21.2 | 4.3 |
+| loop | 6 | 5.6 | 6.0 | 1.3 |
+| gain | 6 | 5.3 | 5.7 | 1.4 |
+| gainchange | 3 | 3.7 | 3.8 | 1.3 |
+| dacloop | 3 | 2.2 | 2.6 | 1.1 |
+| startup | 3 | 1.9 | 2.1 | 0.8 |
+| noise | 6 | 1.9 | 2.7 | 0.6 |
+| swing | 6 | 1.4 | 1.7 | 0.4 |
+| dac | 3 | 1.0 | 1.5 | 0.6 |
+| function | 3 | 1.2 | 1.4 | 0.5 |
+| yield | 3 | 1.2 | 1.1 | 0.4 |
+| iq | 1 | 0.2 | 0.2 | 0.2 |
 | tapgate | 3 | 0.1 | 0.1 | 0.0 |
-| fault miller_half (loop) | 3 | 3.8 | 5.0 | 2.1 |
-| fault ndac_msb_short (model) | 9 before, 1 now | 19.5 | 1.5 | 1.5 |
-| `signoff/colsa_core.toml`, loop | 3 | not timed | 2.7 | 1.3 |
+| fault miller_half (loop) | 3 | 5.0 | 4.8 | 2.1 |
+| fault ndac_msb_short (model) | 1 | 1.5 | 1.8 | 1.8 |
+| `signoff/colsa_core.toml`, loop | 3 | 2.7 | 3.4 | 1.4 |
+| overload | 8 | none | 3.6 | 0.6 |
 
-In that run the spec check of `signoff/colsa.toml` took 3253 s of wall time, its two planted
-faults 185 s, and `signoff/colsa_core.toml` DRC 47 s, LVS 13 s, extraction 11 s, its loop bench
-100 s and its fault 12 s. `make test` took 38 s of it. Every new bench or setting is timed at one
+In the run at 51265ce the spec check of `signoff/colsa.toml` took 4331 s of wall time, its two
+planted faults 174 s, and `signoff/colsa_core.toml` DRC 37 s, LVS 11 s and extraction 10 s.
+`make test` took 48 s of it. Every new bench or setting is timed at one
 corner with `signoff sim` before it joins CI and is entered here.
 
 ## Model
