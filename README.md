@@ -158,7 +158,8 @@ ngspice's transient fallback with the code pins at 0 (design notes, section Meas
 Open in `signoff/pending`: cm_step_recovery_g50 at ss_cold, where the common-mode step drives OUT
 into the top rail at a gain of 50 (design notes, section Output stage); cm_step_recovery at the
 crossings of ss, -40 C and 3.6 V and of ff, 125 C and 3.6 V with high passives (design notes,
-section Layout, Crossings with the mended DAC loops).
+section Layout, Crossings with the mended DAC loops); and the CPU budget of the two-core CI run
+(section Budget).
 
 The COLSA datasheet gives these rows with least and typical values, the trim procedure and plots.
 
