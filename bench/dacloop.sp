@@ -63,6 +63,10 @@ foreach case ptrim prail p30 p2off phalf ntrim nrail n30 n2off nhalf
   let gdn_{$case} = -1
   let punit_{$case} = -1
   let nunit_{$case} = -1
+  let ppair_{$case} = 1
+end
+foreach case ntrim nrail n30 n2off nhalf
+  let ppair_{$case} = 0
 end
 
 * COMMON MODES
@@ -87,14 +91,8 @@ tran 1u 1.03m 0 1u
 let handover = i(v.xhandover.vsense)
 let commonmode = v(cm)
 set share_analysis = tran
-let ppair = 1
-foreach case p30 p2off phalf
-  let target = want_{$case}
-  .include share.inc
-  let cm_{$case} = share_cm
-end
-let ppair = 0
-foreach case n30 n2off nhalf
+foreach case p30 p2off phalf n30 n2off nhalf
+  let ppair = ppair_{$case}
   let target = want_{$case}
   .include share.inc
   let cm_{$case} = share_cm
@@ -118,86 +116,55 @@ foreach case ptrim prail p30 p2off phalf ntrim nrail n30 n2off nhalf
     let nunit_{$case} = i(v.xnunit.vsense)
   end
 end
-foreach case p30 p2off phalf
+foreach case p30 p2off phalf n30 n2off nhalf
   let level = cm_{$case}
+  let ppair = ppair_{$case}
   let miss = abs(pshare_{$case}/want_{$case} - 1)
-  if level >= 0 and miss > 0.1
-    echo Case $case: the share at the operating point lies more than 10 % from the one wanted
-    let cm_{$case} = -1
+  if ppair = 0
+    let miss = abs(nshare_{$case}/want_{$case} - 1)
   end
-end
-foreach case n30 n2off nhalf
-  let level = cm_{$case}
-  let miss = abs(nshare_{$case}/want_{$case} - 1)
   if level >= 0 and miss > 0.1
     echo Case $case: the share at the operating point lies more than 10 % from the one wanted
     let cm_{$case} = -1
   end
 end
 
-* P LOOP
-foreach case ptrim prail p30 p2off
-  let level = cm_{$case}
-  if level >= 0
-    alter vcm dc = $&level
-    alter ipd acmag = 1
-    ac dec 20 1 100meg
-    set drainrun = $curplot
-    alter ipd acmag = 0
-    alter ipg acmag = 1
-    ac dec 20 1 100meg
-    alter ipg acmag = 0
-    let z11 = {$drainrun}.v(xmacro.xdut.xop.xcore.dp)
-    let z21 = {$drainrun}.v(xmacro.xdut.xop.xcore.gdp)
-    let z12 = v(xmacro.xdut.xop.xcore.dp)
-    let z22 = v(xmacro.xdut.xop.xcore.gdp)
-    .include margin.inc
-    let pm_{$case} = margin_deg
-    let unity_{$case} = unity_hz
-  else
-    echo Case $case: no common mode found, margin set to -180 deg
-  end
-  let p_case_cm = cm_{$case}
-  let p_case_share = pshare_{$case}
-  let p_case_pm_deg = pm_{$case}
-  let p_case_unity_hz = unity_{$case}
-  echo Case $case
-  print p_case_cm p_case_share p_case_pm_deg p_case_unity_hz
-  if p_case_pm_deg < p_pm_deg
-    let p_pm_deg = p_case_pm_deg
-  end
-end
-
-* N LOOP
-foreach case ntrim nrail n30 n2off
-  let level = cm_{$case}
-  if level >= 0
-    alter vcm dc = $&level
-    alter ind acmag = 1
-    ac dec 20 1 100meg
-    set drainrun = $curplot
-    alter ind acmag = 0
-    alter ing acmag = 1
-    ac dec 20 1 100meg
-    alter ing acmag = 0
-    let z11 = {$drainrun}.v(xmacro.xdut.xop.xcore.dn)
-    let z21 = {$drainrun}.v(xmacro.xdut.xop.xcore.gdn)
-    let z12 = v(xmacro.xdut.xop.xcore.dn)
-    let z22 = v(xmacro.xdut.xop.xcore.gdn)
-    .include margin.inc
-    let pm_{$case} = margin_deg
-    let unity_{$case} = unity_hz
-  else
-    echo Case $case: no common mode found, margin set to -180 deg
-  end
-  let n_case_cm = cm_{$case}
-  let n_case_share = nshare_{$case}
-  let n_case_pm_deg = pm_{$case}
-  let n_case_unity_hz = unity_{$case}
-  echo Case $case
-  print n_case_cm n_case_share n_case_pm_deg n_case_unity_hz
-  if n_case_pm_deg < n_pm_deg
-    let n_pm_deg = n_case_pm_deg
+* LOOP GAIN
+* The drain (DP, DN) and the gate (GDP, GDN) of each loop take their injections in turn.
+foreach side p n
+  foreach point trim rail 30 2off
+    set case = {$side}{$point}
+    let level = cm_{$case}
+    if level >= 0
+      alter vcm dc = $&level
+      alter i{$side}d acmag = 1
+      ac dec 20 1 100meg
+      set drainrun = $curplot
+      alter i{$side}d acmag = 0
+      alter i{$side}g acmag = 1
+      ac dec 20 1 100meg
+      alter i{$side}g acmag = 0
+      let z11 = {$drainrun}.v(xmacro.xdut.xop.xcore.d{$side})
+      let z21 = {$drainrun}.v(xmacro.xdut.xop.xcore.gd{$side})
+      let z12 = v(xmacro.xdut.xop.xcore.d{$side})
+      let z22 = v(xmacro.xdut.xop.xcore.gd{$side})
+      .include margin.inc
+      let pm_{$case} = margin_deg
+      let unity_{$case} = unity_hz
+    else
+      echo Case $case: no common mode found, margin set to -180 deg
+    end
+    let {$side}_case_cm = cm_{$case}
+    let {$side}_case_share = {$side}share_{$case}
+    let {$side}_case_pm_deg = pm_{$case}
+    let {$side}_case_unity_hz = unity_{$case}
+    echo Case $case
+    print {$side}_case_cm {$side}_case_share {$side}_case_pm_deg {$side}_case_unity_hz
+    let case_pm = pm_{$case}
+    let worst_pm = {$side}_pm_deg
+    if case_pm < worst_pm
+      let {$side}_pm_deg = case_pm
+    end
   end
 end
 print p_pm_deg n_pm_deg

@@ -35,9 +35,9 @@ save v(vdd) v(outlow) v(outhigh) v(xlow.xdut.xop.xcore.dp) v(xlow.xdut.xop.xcore
 tran 1u 600u 0 1u
 
 * LIMIT CYCLE
-* The last 240 us hold two periods of a cycle of 120 us. The N-DAC loop's cycle at ss, -40 C,
-* 3.6 V and a gain of 50 has a period of 0.90 us here, with DN swinging by 113 mV (signoff sim
-* of overload with its nets written out, commit 6fe3dff).
+* The last 240 us hold two periods of a cycle of 120 us. Before the DAC loops were mended, the
+* N-DAC loop's cycle at ss, -40 C, 3.6 V and a gain of 50 had a period of 0.90 us here, with DN
+* swinging by 113 mV (signoff sim of overload with its nets written out, commit 6fe3dff).
 set cycle_cases = ( xlow xhigh )
 set cycle_nets = ( xdut.xop.xcore.dp xdut.xop.xcore.gdp xdut.xop.xcore.dn xdut.xop.xcore.gdn )
 let window = 240u
