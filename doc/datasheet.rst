@@ -50,7 +50,11 @@ Pins
      - Ground.
 
 Both codes are offset binary with 32 at the centre, where the DAC adds no correction. Raising
-either code lowers the offset at the pins by about 0.11 mV a step, input-referred, at a gain of 20.
+either code lowers the offset at the pins, input-referred at a gain of 20, by about 0.13 mV a step
+on TP and 0.11 mV on TN, at 25 C and 3.3 V. These are the mean steps over each code's range at tt,
+from the segment weights that the model bench reads from the transistors: 0.135 mV on TP and
+0.109 mV on TN without mismatch, and 0.127 to 0.145 mV and 0.102 to 0.110 mV over three mismatch
+samples (signoff sim of the model bench at tt, commit 8a1873d).
 
 INP and INN see the same resistance at both gains. G50 moves the op amp's inputs from one tap of
 the network to the other and switches part of the compensation out, so the bandwidth and the
@@ -294,10 +298,13 @@ the top rail when hot, where the N pair has the least drain headroom. The common
 its 0.5 mV at every corner at a gain of 20. At 50 it misses at ss_cold, where the step drives OUT,
 which settles 0.24 V below VDD with 20 mV across the shunt and TP at 63, into the top rail, and at
 three crossings of the ranges it misses at 20 or 50 (Design notes, sections Output stage and
-Layout). The gain change settles within 0.5 % of OUT's new distance from REF. When G50 rises, OUT
-first steps the wrong way by up to 45 mV for less than a microsecond at a common mode of 0.1 V. The
-project's rows on the DACs' headroom and input loops and on the tap gates concern the inside of the
-macro and are left out here.
+Layout). The offset rows are settled values. While the common mode rises through the start of
+the handover, the N-DAC input loop turns on and OUT leaves its settled value for a few
+microseconds, by more than the offset after trim. No row covers this transient. The gain change
+settles within 0.5 % of OUT's new distance from REF. When G50 rises, OUT first steps the wrong way
+by up to 45 mV for less than a microsecond at a common mode of 0.1 V. The project's rows on the
+DACs' headroom and input loops and on the tap gates concern the inside of the macro and are left
+out here.
 
 Trim procedure
 --------------
@@ -316,10 +323,10 @@ at VDD / 2 and INP and INN tied to one common-mode source. The offset is read as
    N pair works alone.
 5. With both codes set, read the offset at mid-supply (1.65 V).
 
-The part passes when each search ends within one step (0.11 mV) of zero at a code other than 0
-or 63, and the offset at mid-supply is within 0.5 mV. The sequence takes at most 15 readings,
-all with G50 low. The codes are then held on the pins, and no retrim follows over supply,
-temperature or gain.
+The part passes when each search ends within 0.11 mV of zero at a code other than 0 or 63, and
+the offset at mid-supply is within 0.5 mV. The sequence takes at most 15 readings, all with G50
+low. The codes are then held on the pins, and no retrim follows over supply, temperature or
+gain.
 
 Area
 ----

@@ -25,7 +25,7 @@ module colsa(INP, INN, REF, OUT, G50, TP5, TP4, TP3, TP2, TP1, TP0, TN5, TN4, TN
     parameter real vos_p = 0.0;                          // P pair, V
     parameter real vos_n = 0.0;                          // N pair, V
 
-    // DAC SEGMENTS: the offset that each bit removes when set, V. Nominal LSB 0.11 mV, binary.
+    // DAC SEGMENTS: the offset that each bit removes when set, V. The defaults are binary from 0.11 mV.
     parameter real p_w0 = 0.11e-3, p_w1 = 0.22e-3, p_w2 = 0.44e-3, p_w3 = 0.88e-3, p_w4 = 1.76e-3, p_w5 = 3.52e-3;
     parameter real n_w0 = 0.11e-3, n_w1 = 0.22e-3, n_w2 = 0.44e-3, n_w3 = 0.88e-3, n_w4 = 1.76e-3, n_w5 = 3.52e-3;
 

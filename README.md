@@ -11,8 +11,8 @@ Its op amp has a rail-to-rail input made of an NMOS and a PMOS pair, both in wea
 current switch hands the tail current from the P pair to the N pair as the common mode rises. Each
 pair has its own 6-bit trim DAC, which steers a binary fraction of that pair's own tail current
 into the summing cascode, so each correction fades with its pair across the handover and the
-trimmed offset stays flat. The trim codes are pins, set at wafer sort by the trim procedure in
-`colsa/trim.py`. Every device is a 5 V g5v0d10v5 MOS, res_high_po or cap_mim_m3_1.
+trimmed offset, once settled, stays flat. The trim codes are pins, set at wafer sort by the trim
+procedure in `colsa/trim.py`. Every device is a 5 V g5v0d10v5 MOS, res_high_po or cap_mim_m3_1.
 
 ```
              2.47 k    3.53 k          R2 = 120 k
@@ -297,8 +297,8 @@ SIGNOFF FAIL or ERROR of any, or on a sign-off that exits with an error.
 libngspice and sets the code pins with `alter` on their sources, so the deck is never expanded
 again. At 25 C and 3.3 V it searches TP by successive approximation at a common mode of 0.2 V,
 then TN at VDD - 0.2 V, each ending with the better of two neighbouring codes, and checks the
-offset at mid-supply. A search converges when its residual is within one LSB (0.11 mV) and its
-code is neither 0 nor 63. The trim bench then sweeps the common mode from 0 to VDD at every
+offset at mid-supply. A search converges when its residual is within 0.11 mV and its code is
+neither 0 nor 63. The trim bench then sweeps the common mode from 0 to VDD at every
 supply and temperature of the grid (2.7, 3.3, 3.6 V by -40, 25, 125 C), with the codes held, then once at a gain of 50 at 25 C and 3.3 V with the same codes (G50 set by one `alter`, no
 second search, offset read as (V(OUT) - V(REF))/50), and once more untrimmed at 20.
 
