@@ -95,8 +95,9 @@ the bias block, the output stage and the network, which keep their estimated wir
 sign-off tool's status column reads "met on the schematic" because those three blocks are
 schematics. Worst values over corners, common modes and samples are given. Rows at a gain of 50
 are the project's own and run the same benches with G50 high, except gain_change, which toggles
-G50 itself. The commits after 51265ce change only comments, documents, the datasheet's plot script and
-`signoff/pending`.
+G50 itself. The commits after 51265ce change only comments, documents, the datasheet's plot
+script, `signoff/pending` and the dacloop deck, which now takes both loops through one loop-gain
+block over the same cases.
 
 | Row | Gain | Limit | Worst | Where | From | Run |
 |---|---|---|---|---|---|---|
